@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile    netlists, layouts, checks and sign-off of genstack
+# ----------------------------------------------------------------------------
+
+PYTHON ?= python3
+CELLS  := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
+CONFIG := signoff/stimdrv.toml
+
+.PHONY: all setup netlist gds check signoff extract bench test clean
+
+all: setup netlist gds check signoff
+
+# ============================================================================
+# Setup
+# ============================================================================
+
+setup:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+# ============================================================================
+# Views
+# ============================================================================
+
+netlist:
+	bash xschem/netlist.sh $(CELLS)
+
+gds: netlist
+	$(PYTHON) -m genstack build $(CELLS)
+
+extract: gds
+	signoff extract $(CONFIG) $(CELLS)
+
+# ============================================================================
+# Checks and sign-off
+# ============================================================================
+
+check: gds
+	$(PYTHON) -m genstack.checks rings build/gds
+
+signoff: gds
+	signoff run $(CONFIG)
+
+bench: extract
+	$(PYTHON) benches/stacks/run.py --netlist-dir build/extracted --out build/bench/stacks
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

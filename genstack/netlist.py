@@ -1,0 +1,280 @@
+# ----------------------------------------------------------------------------
+# netlist.py    Reader of xschem batch SPICE netlists
+# ----------------------------------------------------------------------------
+
+"""Ports and MOS instances of one subcircuit in an xschem SPICE netlist.
+
+Only the requested subcircuit is read in full. Every line of it must be a MOS
+instance of a kit model, and W and L are returned in micrometres. Lines of
+other subcircuits are checked for structure only, so a hierarchical netlist
+can be read one cell at a time.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+KIT_MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+SCALE = {
+    "":    Decimal(1),
+    "f":   Decimal("1e-15"),
+    "p":   Decimal("1e-12"),
+    "n":   Decimal("1e-9"),
+    "u":   Decimal("1e-6"),
+    "m":   Decimal("1e-3"),
+    "k":   Decimal("1e3"),
+    "meg": Decimal("1e6"),
+}
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
+IGNORED_COMMANDS = (".include", ".inc", ".lib")
+MOS_PARAMETERS = ("w", "l", "ng", "m")
+
+
+class NetlistError(Exception):
+    """A netlist that cannot be read, with the file and line at fault."""
+
+    def __init__(self, path, line, message):
+        self.path = str(path)
+        self.line = line
+        if line is None:
+            super().__init__(f"{path}: {message}")
+        else:
+            super().__init__(f"{path}, line {line}: {message}")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+    m: int
+    d: str
+    g: str
+    s: str
+    b: str
+    line: int
+
+    @property
+    def nets(self):
+        return (self.d, self.g, self.s, self.b)
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    ports: tuple
+    instances: tuple
+    path: str
+    line: int
+
+    def instance(self, name):
+        for instance in self.instances:
+            if instance.name.lower() == name.lower():
+                return instance
+        raise KeyError(f"{self.name} has no instance {name}")
+
+
+# ============================================================================
+# Numbers
+# ============================================================================
+
+def parse_number(text):
+    """Value of a SPICE number with an optional scale suffix, as a Decimal."""
+    match = NUMBER.fullmatch(text.strip())
+    if match is None:
+        raise ValueError(f"cannot read number {text}")
+    try:
+        value = Decimal(match.group(1))
+    except InvalidOperation:
+        raise ValueError(f"cannot read number {text}") from None
+    return value * SCALE[(match.group(2) or "").lower()]
+
+
+# ============================================================================
+# Lines
+# ============================================================================
+
+def strip_comment(text):
+    text = text.split(";", 1)[0]
+    dollar = re.search(r"(^|\s)\$", text)
+    if dollar:
+        text = text[:dollar.start()]
+    return text.strip()
+
+
+def logical_lines(path, text):
+    """Yield (first line number, text) with continuations joined."""
+    pending = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        body = strip_comment(stripped)
+        if stripped.startswith("+"):
+            if pending is None:
+                raise NetlistError(path, number, "continuation line with nothing to continue")
+            pending = (pending[0], pending[1] + " " + strip_comment(stripped[1:]))
+            continue
+        if pending is not None:
+            yield pending
+        pending = (number, body) if body else None
+    if pending is not None:
+        yield pending
+
+
+def split_tokens(text):
+    """Tokens of a line, with 'name = value' closed up to 'name=value'."""
+    return re.sub(r"\s*=\s*", "=", text).split()
+
+
+# ============================================================================
+# Instances
+# ============================================================================
+
+def parse_instance(path, number, tokens):
+    positional = [token for token in tokens if "=" not in token]
+    named = [token for token in tokens if "=" in token]
+    if tokens[:len(positional)] != positional:
+        raise NetlistError(path, number, f"cannot parse '{' '.join(tokens)}', parameters must follow the model")
+    if len(positional) < 2:
+        raise NetlistError(path, number, f"cannot parse '{' '.join(tokens)}'")
+    name, *nets, model = positional
+    if model.lower() not in KIT_MOS_MODELS:
+        raise NetlistError(path, number, f"unsupported instance '{name}' (model '{model}')")
+    if name[0].lower() not in "xm":
+        raise NetlistError(path, number, f"'{name}' is not a subcircuit or MOS instance")
+    if len(nets) != 4:
+        raise NetlistError(path, number, f"{name} has {len(nets)} nets, a MOS needs 4 (d g s b)")
+
+    # X comes from the symbol's spiceprefix and is not part of the schematic
+    # name. An M line is a plain SPICE MOS and keeps its name as written.
+    if name[0].lower() == "x":
+        name = name[1:]
+        if not name:
+            raise NetlistError(path, number, "instance without a name")
+
+    values = {}
+    for token in named:
+        key, _, text = token.partition("=")
+        key = key.lower()
+        if key not in MOS_PARAMETERS:
+            raise NetlistError(path, number, f"unknown parameter '{key}' on {name}")
+        if key in values:
+            raise NetlistError(path, number, f"parameter '{key}' given twice on {name}")
+        try:
+            values[key] = parse_number(text)
+        except ValueError as error:
+            raise NetlistError(path, number, f"{error} for {key} of {name}") from None
+
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(path, number, f"{name} has no {key}")
+        if values[key] <= 0:
+            raise NetlistError(path, number, f"{key} of {name} must be positive")
+    counts = {}
+    for key in ("ng", "m"):
+        value = values.get(key, Decimal(1))
+        if value != value.to_integral_value() or value < 1:
+            raise NetlistError(path, number, f"{key} of {name} must be a whole number of 1 or more")
+        counts[key] = int(value)
+
+    width, length = (float(values[key] * 1000000) for key in ("w", "l"))
+    if not (math.isfinite(width) and math.isfinite(length)):
+        raise NetlistError(path, number, f"w or l of {name} out of range")
+
+    d, g, s, b = nets
+    return Instance(
+        name=name,
+        model=model.lower(),
+        w=width,
+        l=length,
+        fingers=counts["ng"],
+        m=counts["m"],
+        d=d, g=g, s=s, b=b,
+        line=number,
+    )
+
+
+# ============================================================================
+# Reader
+# ============================================================================
+
+def read_subckt(path, cell):
+    """Read subcircuit `cell` from the SPICE netlist at `path`."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise NetlistError(path, None, f"cannot read file ({reason})") from None
+
+    if not text.strip():
+        raise NetlistError(path, None, "file is empty")
+
+    found = None
+    current = None
+    last_line = len(text.splitlines())
+    for number, line in logical_lines(path, text):
+        tokens = split_tokens(line)
+        keyword = tokens[0].lower()
+
+        if keyword == ".end":
+            last_line = number
+            break
+        if keyword in IGNORED_COMMANDS:
+            continue
+
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(path, number, f".subckt inside .subckt {current['name']}")
+            if len(tokens) < 2:
+                raise NetlistError(path, number, ".subckt without a name")
+            name, ports = tokens[1], tokens[2:]
+            if any("=" in port for port in ports):
+                raise NetlistError(path, number, f"parameters on .subckt {name} are not supported")
+            if len(set(port.lower() for port in ports)) != len(ports):
+                raise NetlistError(path, number, f"repeated port on .subckt {name}")
+            current = {"name": name, "ports": ports, "line": number, "instances": []}
+            if name.lower() == cell.lower() and found is not None:
+                raise NetlistError(path, number, f".subckt {name} defined twice")
+            continue
+
+        if keyword == ".ends":
+            if current is None:
+                raise NetlistError(path, number, ".ends without .subckt")
+            if len(tokens) > 2 or (len(tokens) == 2 and tokens[1].lower() != current["name"].lower()):
+                raise NetlistError(path, number, f"'{line}' does not close .subckt {current['name']}")
+            if current["name"].lower() == cell.lower():
+                found = current
+            current = None
+            continue
+
+        if keyword.startswith("."):
+            raise NetlistError(path, number, f"cannot parse '{line}'")
+        if current is None:
+            raise NetlistError(path, number, f"cannot parse '{line}' outside a .subckt")
+        if not keyword[0].isalpha():
+            raise NetlistError(path, number, f"cannot parse '{line}'")
+        if current["name"].lower() == cell.lower():
+            instance = parse_instance(path, number, tokens)
+            if any(other.name.lower() == instance.name.lower() for other in current["instances"]):
+                raise NetlistError(path, number, f"instance {instance.name} appears twice")
+            current["instances"].append(instance)
+
+    if current is not None:
+        raise NetlistError(path, current["line"], f".subckt {current['name']} has no .ends")
+    if found is None:
+        raise NetlistError(path, last_line, f"no .subckt {cell} up to this line")
+    return Subcircuit(
+        name=found["name"],
+        ports=tuple(found["ports"]),
+        instances=tuple(found["instances"]),
+        path=str(path),
+        line=found["line"],
+    )

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# tech.py    SG13G2 layers, grid and layout rule values
+# ----------------------------------------------------------------------------
+
+"""Layers and rule values of IHP SG13G2, in nanometres on the 5 nm grid.
+
+Each rule constant carries the rule's name from the SG13G2 Layout Rules with
+the dot replaced by an underscore (Act.b becomes ACT_B).
+"""
+
+KIT = "ihp-sg13g2"
+DBU = 0.001          # um per database unit
+GRID = 5             # nm
+
+# ============================================================================
+# Layers (GDS number, datatype)
+# ============================================================================
+
+ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+NSD         = (7, 0)
+METAL1      = (8, 0)
+METAL1_PIN  = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2      = (10, 0)
+METAL2_PIN  = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD         = (14, 0)
+VIA1        = (19, 0)
+NWELL       = (31, 0)
+NBULAY      = (32, 0)
+THICKGATEOX = (44, 0)
+PWELL_BLOCK = (46, 21)
+TEXT        = (63, 0)
+BOUNDARY    = (189, 0)
+
+LAYER_NAMES = {
+    ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD",
+    METAL1: "Metal1", METAL1_PIN: "Metal1.pin", METAL1_TEXT: "Metal1.text",
+    METAL2: "Metal2", METAL2_PIN: "Metal2.pin", METAL2_TEXT: "Metal2.text",
+    PSD: "pSD", VIA1: "Via1", NWELL: "NWell", NBULAY: "nBuLay",
+    THICKGATEOX: "ThickGateOx", PWELL_BLOCK: "PWell.block", TEXT: "TEXT",
+    BOUNDARY: "prBoundary",
+}
+
+# ============================================================================
+# Rule values (nm)
+# ============================================================================
+
+# NWell
+NW_A   = 620
+NW_B1  = 1800
+NW_C1  = 620
+NW_D1  = 620
+NW_E   = 240
+NW_F   = 240
+
+# PWell:block
+PWB_A  = 620
+PWB_E1 = 620
+PWB_F  = 240
+
+# nBuLay
+NBL_A  = 1000
+NBL_C  = 3200
+NBL_D  = 2200
+NBL_E  = 1000
+NBL_F  = 500
+
+# Activ
+ACT_A  = 150
+ACT_B  = 210
+ACT_C  = 230
+
+# ThickGateOx
+TGO_A  = 270
+TGO_B  = 270
+TGO_C  = 340
+TGO_F  = 860
+
+# GatPoly
+GAT_A3 = 450
+GAT_A4 = 400
+GAT_B  = 180
+GAT_C  = 180
+GAT_D  = 70
+
+# pSD
+PSD_A  = 310
+PSD_C  = 180
+PSD_C1 = 30
+PSD_D  = 180
+PSD_I1 = 400
+PSD_J1 = 400
+
+# Cont
+CNT_A  = 160
+CNT_B  = 180
+CNT_C  = 70
+CNT_D  = 70
+CNT_E  = 140
+CNT_F  = 110
+
+# Metal1
+M1_A   = 160
+M1_B   = 180
+M1_C1  = 50
+M1_E   = 220
+M1_F   = 600
+
+# Via1
+V1_A   = 190
+V1_B   = 220
+V1_C   = 10
+V1_C1  = 50
+
+# Metal2 (the Mn rules)
+MN_A   = 200
+MN_B   = 210
+MN_C   = 5
+MN_C1  = 50
+MN_E   = 240
+MN_F   = 600
+
+# Latch-up
+LU_B   = 20000
+LU_D1  = 6000
+
+
+def snap(value):
+    """Round a length in nm to the 5 nm grid."""
+    return int(round(value / GRID)) * GRID
+
+
+def snap_down(value):
+    return int(value // GRID) * GRID
+
+
+def snap_up(value):
+    return -int(-value // GRID) * GRID

@@ -1,0 +1,5 @@
+* continuation with no line before it
++ D G S GND
+.subckt nmos_tub D G S GND
+XM1 D G S S sg13_hv_nmos w=10u l=0.6u ng=2 m=1
+.ends

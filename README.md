@@ -1,0 +1,67 @@
+# genstack
+
+genstack is a Python 3.11 library that draws stacked, self-biased high-voltage-tolerant
+circuits on IHP SG13G2 with KLayout's `klayout.db`. Its proving design is `stimdrv`, a 12 V
+biphasic current stimulus driver for one electrode pair built only from the PDK's 3.3 V
+devices (`sg13_hv_nmos`, `sg13_hv_pmos`) and the `rppd` resistor.
+
+Every cell has an xschem schematic, netlisted in batch mode. A block description in `blocks/`
+names the schematic's instances, so every device size comes from the netlist, and genstack
+draws the layout itself. No PDK cell or PCell is placed or copied.
+
+## 1 Quick Start
+
+The two commands below set up the Python packages, build every netlist and layout from
+source, run the project's checks and the sign-off, and then run the tests.
+
+```
+make all
+make test
+```
+
+`make all` runs `make setup netlist gds check signoff`. `.ci/run` does the same on a fresh
+machine, adds the stack benches, and prints `signoff/pending` at the end.
+
+## 2 Tools
+
+The PDK and the EDA tools come with the machine image. The table lists what the project
+needs.
+
+| tool          | used for                                               |
+|---------------|--------------------------------------------------------|
+| IHP SG13G2    | PDK under `$PDK_ROOT/ihp-sg13g2` (models, rules, xschem symbols) |
+| xschem        | schematics, batch SPICE netlists                       |
+| KLayout       | the `klayout.db` Python module, DRC deck               |
+| Magic, netgen | extraction and LVS inside `signoff`                    |
+| ngspice       | benches, with the PDK's `.spiceinit` beside each deck  |
+| signoff       | the project's sign-off command                         |
+| Python 3.11   | genstack, pytest                                       |
+
+`signoff run signoff/stimdrv.toml` is the sign-off. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which is the one list of what is not met or not built yet.
+
+## 3 Cells
+
+The table lists the cells built so far.
+
+| cell         | contents                                                           |
+|--------------|--------------------------------------------------------------------|
+| `nmos_tub`   | one hv NMOS in its isolated p-well tub, with a PWell:block ring    |
+| `pmos_well`  | one hv PMOS in its own NWell                                       |
+| `guard_nmos` | one hv NMOS in the substrate inside a p-tap guard ring             |
+| `stack_n4`   | four isolated hv NMOS in series, N1 at SNK to N4 at the electrode  |
+| `stack_p4`   | four hv PMOS in series, P1 at VCC to P4 at the electrode           |
+
+## 4 Make Targets
+
+| target    | what it does                                                        |
+|-----------|---------------------------------------------------------------------|
+| `setup`   | installs genstack and pytest with pip                               |
+| `netlist` | netlists every schematic into `build/netlist/`                      |
+| `gds`     | draws every cell into `build/gds/`, with its ring list              |
+| `check`   | the guard-ring closure check on every cell                          |
+| `extract` | `signoff extract` of every cell into `build/extracted/`             |
+| `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
+| `signoff` | `signoff run signoff/stimdrv.toml`                                  |
+| `test`    | pytest                                                              |
