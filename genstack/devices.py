@@ -106,4 +106,13 @@ def mos(kind, width, length, fingers):
                     max(finger + tech.GAT_C + tech.TGO_C, poly_top + 80))
     if kind == "pmos":
         art.box(tech.PSD, -tech.PSD_C, -tech.PSD_I1, width_x + tech.PSD_C, finger + tech.PSD_I1)
+    art.label(MODELS[kind], tech.TEXT, width_x // 2, finger // 2)
     return Mos(kind, width, length, fingers, art, activ, gate_bar, source_bar, drains, oxide)
+
+
+def hv_nmos(width, length, fingers=1):
+    return mos("nmos", width, length, fingers)
+
+
+def hv_pmos(width, length, fingers=1):
+    return mos("pmos", width, length, fingers)

@@ -196,6 +196,13 @@ def test_subckt_is_read_with_continuation(tmp_path):
     assert ".end\n" not in text
 
 
+def test_subckt_keeps_top_level_scale(tmp_path):
+    path = tmp_path / "stack_n4.spice"
+    path.write_text(".option scale=5n\n" + N4_SUBCKT + ".param unused=1\n")
+    text = bench.read_subckt(path, "stack_n4")
+    assert text.splitlines()[:2] == [".option scale=5n", ".param unused=1"]
+
+
 def test_subckt_missing_file_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="missing"):
         bench.read_subckt(tmp_path / "stack_n4.spice", "stack_n4")

@@ -293,6 +293,20 @@ def copy_project(tmp_path):
     return copy
 
 
+def test_port_order_kept_when_pins_move(tmp_path):
+    folder = copy_project(tmp_path)
+    lines = (folder / "stack_n4.sch").read_text().splitlines()
+    pins = [line for line in lines if line.startswith(("C {ipin.sym}", "C {iopin.sym}"))]
+    others = [line for line in lines if line not in pins]
+    assert len(pins) == 10
+    (folder / "stack_n4.sch").write_text("\n".join(others + pins[::-1]) + "\n")
+
+    out = tmp_path / "out"
+    result = run_script(tmp_path, "-o", str(out), "stack_n4", script=folder / "netlist.sh")
+    assert result.returncode == 0, result.stderr
+    assert read_subckt(out / "stack_n4.spice", "stack_n4").ports == SCHEMATICS["stack_n4"][0]
+
+
 def test_script_fails_on_missing_symbol(tmp_path):
     folder = copy_project(tmp_path)
     text = (folder / "nmos_tub.sch").read_text().replace("sg13_hv_nmos.sym", "sg13_hv_nmos_absent.sym")

@@ -257,6 +257,9 @@ def calculated_drops(cell, corner):
 # Netlists and runs
 # ============================================================================
 
+TOP_LEVEL_KEPT = (".option", ".options", ".param", ".global")
+
+
 def read_subckt(path, cell):
     """Text of one .subckt block, with its ports checked against PORTS."""
     path = Path(path)
@@ -293,7 +296,11 @@ def read_subckt(path, cell):
     if [port.lower() for port in ports] != [port.lower() for port in expected]:
         raise BenchError("%s: ports %s, expected %s"
                          % (path, " ".join(ports), " ".join(expected)))
-    return "\n".join(lines[start:end + 1]) + "\n"
+
+    # an extracted netlist can scale its devices from outside the block
+    kept = [line for line in lines[:start] + lines[end + 1:]
+            if line.split() and line.split()[0].lower() in TOP_LEVEL_KEPT]
+    return "\n".join(kept + lines[start:end + 1]) + "\n"
 
 
 def kit_spiceinit():
