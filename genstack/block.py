@@ -16,7 +16,8 @@ class Block:
     """A cell drawn from its schematic netlist.
 
     devices names the schematic's instances from the supply end of the stack; the
-    netlist gives every size. plan gives the highest voltage of each level's well.
+    netlist gives every size. plan gives the highest voltage of each level's well,
+    and guards the nets of n-tap guard rings outside the substrate ring.
     """
 
     cell: str
@@ -24,6 +25,7 @@ class Block:
     plan: stack.SupplyPlan
     substrate: str = "GND"
     well: str = None
+    guards: tuple = ()
 
 
 class BlockError(ValueError):
@@ -60,7 +62,7 @@ def instances(block, subcircuit, source):
 
 def draw(block, netlist_path):
     subcircuit = netlist.read_subckt(netlist_path, block.cell)
-    art = stack.draw(instances(block, subcircuit, netlist_path), block.plan, block.substrate, block.well)
+    art = stack.draw(instances(block, subcircuit, netlist_path), block.plan, block.substrate, block.well, block.guards)
     unlabelled = [port for port in subcircuit.ports if port not in art.ports]
     if unlabelled:
         raise BlockError(f"{block.cell}: ports with no pin in the layout: {', '.join(unlabelled)}")

@@ -49,12 +49,13 @@ def well_gap(left, right):
     return tech.snap_up(gap)
 
 
-def draw(instances, plan, substrate, well=None):
+def draw(instances, plan, substrate, well=None, guards=()):
     """Draw the devices side by side from the supply end, chained drain to source.
 
     Returns the shape set with its ports labelled. A well of None takes the kind that
     the model asks for (isolated tub for NMOS, NWell for PMOS); "substrate" leaves a
-    single NMOS in the substrate inside the guard ring.
+    single NMOS in the substrate inside the guard ring. guards names the nets of
+    more n-tap guard rings, from the inside out, around the substrate ring.
     """
     if not instances:
         raise StackError("a stack needs at least one device")
@@ -92,7 +93,13 @@ def draw(instances, plan, substrate, well=None):
         if not one.buried.empty():
             keep_out += grow(one.buried, tech.NBL_F).moved(dx, 0)
     keep_out = db.Box(*(tech.snap_up(abs(v)) * (1 if v >= 0 else -1) for v in (keep_out.left, keep_out.bottom, keep_out.right, keep_out.top)))
-    ring = guard_ring(art, "guard", substrate, keep_out, [one.name for one in placed])
+    names = [one.name for one in placed]
+    ring, outside = guard_ring(art, "guard", substrate, keep_out, names)
+    tie_pins = [(substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + 2000, ring.bottom + 340))]
+    for index, net in enumerate(guards):
+        tap, outside = guard_ring(art, f"guard{index + 2}", net, outside, names, "ntap", tech.NW_F)
+        tie_pins.append((net, tech.METAL1, db.Box(tap.left, tap.bottom, tap.left + 2000, tap.bottom + 340)))
+    ring = outside
     edge = grow(ring, PIN_LENGTH)
 
     # links between neighbours
@@ -112,7 +119,8 @@ def draw(instances, plan, substrate, well=None):
         gate = one.gate.moved(dx, 0)
         art.box(tech.METAL2, gate.left, gate.bottom, gate.right, edge.top)
         pin(art, instance.g, tech.METAL2, db.Box(gate.left, ring.top, gate.right, edge.top))
-    pin(art, substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + 2000, ring.bottom + 340))
+    for net, layer, box in tie_pins:
+        pin(art, net, layer, box)
     art.add(tech.BOUNDARY, edge)
     return art
 

@@ -139,7 +139,17 @@ def place_device(name, mos, kind, source, drain, high=False):
 
 
 def guard_ring(art, name, net, around, devices, kind="ptap", space=0):
-    """A closed substrate (or n-tap) guard ring at the given space outside a box."""
-    outer = grow(around, space + TIE)
+    """A closed guard ring at the given space outside a box; an n-tap ring gets its NWell band.
+
+    Returns the tap ring's outer edge and the outer edge of all that was drawn.
+    """
+    if kind == "ptap":
+        outer = grow(around, space + TIE)
+        tie_ring(art, name, kind, net, outer, devices)
+        return outer, outer
+    well_inner = grow(around, space)
+    outer = grow(well_inner, WELL_OVER_TIE + TIE)
     tie_ring(art, name, kind, net, outer, devices)
-    return outer
+    well_outer = grow(outer, WELL_OVER_TIE)
+    art.add(tech.NWELL, db.Region(well_outer) - db.Region(well_inner))
+    return outer, well_outer

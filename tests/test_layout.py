@@ -168,7 +168,7 @@ def test_every_cell_builds_with_closed_rings(tmp_path):
         findings = rings.check(layouts / f"{cell}.gds", cell, layouts / f"{cell}.rings.json")
         assert all(finding.passed for finding in findings), [finding.reason for finding in findings if not finding.passed]
         counts[cell] = len(findings)
-    assert counts == {"nmos_tub": 3, "pmos_well": 2, "guard_nmos": 1, "stack_n4": 9, "stack_p4": 5}
+    assert counts == {"nmos_tub": 3, "pmos_well": 2, "guard_nmos": 2, "stack_n4": 9, "stack_p4": 5}
 
 
 def test_missing_netlist_stops_the_build(tmp_path):

@@ -27,7 +27,7 @@ SCHEMATICS = {
         [("M1", "sg13_hv_pmos", 20.0, 0.5, 2, "D", "G", "S", "S")],
     ),
     "guard_nmos": (
-        ("D", "G", "S", "GND"),
+        ("D", "G", "S", "GND", "VDDH"),
         [("M1", "sg13_hv_nmos", 10.0, 0.6, 2, "D", "G", "S", "GND")],
     ),
     "stack_n4": (

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {guard_nmos   HV NMOS on the substrate inside a guard ring} -160 -180 0 0 0.4 0.4 {}
+T {guard_nmos   HV NMOS on the substrate inside p-tap and n-tap guard rings} -160 -180 0 0 0.4 0.4 {}
+T {n-tap guard ring, no device} 180 132 0 0 0.25 0.25 {layer=8}
 N 20 -80 20 -30 {lab=D}
 N 20 -80 160 -80 {lab=D}
 N 20 30 20 80 {lab=S}
@@ -23,3 +24,4 @@ C {iopin.sym} 160 -80 0 0 {name=p1 lab=D sim_pinnumber=1}
 C {ipin.sym} -160 0 0 0 {name=p2 lab=G sim_pinnumber=2}
 C {iopin.sym} 160 80 0 0 {name=p3 lab=S sim_pinnumber=3}
 C {iopin.sym} 160 0 0 0 {name=p4 lab=GND sim_pinnumber=4}
+C {iopin.sym} 160 140 0 0 {name=p5 lab=VDDH sim_pinnumber=5}
