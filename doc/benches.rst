@@ -46,47 +46,62 @@ ss_cold    ``mos_ss``      -20 °C
 1.2 Results
 -----------
 
-The NMOS stack gives the figures below. Resistances are in Ω.
+The stacks were run both on their schematic netlists and on their extracted
+netlists, which carry the wiring resistance and capacitance of the layout. The
+drop of each device is read between the stack's own ports, so on the extracted
+netlist it includes the wiring between them. The NMOS stack gives the figures
+below. Resistances are in Ω.
 
-==========  ======  =======  =====  =======  =======  =====
-device      tt sim  tt calc  ratio  ss sim   ss calc  ratio
-==========  ======  =======  =====  =======  =======  =====
-N1          12.75   12.63    1.010  10.77    12.51    0.861
-N2          12.98   12.83    1.011  10.93    12.74    0.858
-N3          13.21   13.05    1.013  11.10    12.99    0.855
-N4          13.47   13.29    1.014  11.29    13.26    0.851
-stack       52.42   51.79    1.012  44.09    51.50    0.856
-==========  ======  =======  =====  =======  =======  =====
+=======  ======  =========  =========  ======  =====  =====
+corner   device  schematic  extracted  calc    ratio  ratio
+                 sim        sim                sch.   ext.
+=======  ======  =========  =========  ======  =====  =====
+tt       N1      12.75      17.27      12.63   1.010  1.368
+tt       N2      12.98      17.60      12.83   1.011  1.372
+tt       N3      13.21      17.94      13.05   1.013  1.375
+tt       N4      13.47      18.40      13.29   1.014  1.385
+tt       stack   52.42      71.20      51.79   1.012  1.375
+ss_cold  N1      10.77      15.27      12.51   0.861  1.220
+ss_cold  N2      10.93      15.52      12.74   0.858  1.218
+ss_cold  N3      11.10      15.78      12.99   0.855  1.215
+ss_cold  N4      11.29      16.15      13.26   0.851  1.219
+ss_cold  stack   44.09      62.73      51.50   0.856  1.218
+=======  ======  =========  =========  ======  =====  =====
 
 The PMOS stack gives the figures below. Resistances are in Ω.
 
-==========  ======  =======  =====  =======  =======  =====
-device      tt sim  tt calc  ratio  ss sim   ss calc  ratio
-==========  ======  =======  =====  =======  =======  =====
-P1          22.57   22.15    1.019  23.50    23.26    1.011
-P2          36.11   34.63    1.043  38.39    39.66    0.968
-P3          36.11   34.63    1.043  38.39    39.66    0.968
-P4          36.11   34.63    1.043  38.39    39.66    0.968
-stack       130.90  126.05   1.038  138.69   142.23   0.975
-==========  ======  =======  =====  =======  =======  =====
+=======  ======  =========  =========  ======  =====  =====
+corner   device  schematic  extracted  calc    ratio  ratio
+                 sim        sim                sch.   ext.
+=======  ======  =========  =========  ======  =====  =====
+tt       P1      22.57      27.21      22.15   1.019  1.228
+tt       P2      36.11      41.20      34.63   1.043  1.190
+tt       P3      36.11      41.20      34.63   1.043  1.190
+tt       P4      36.11      41.18      34.63   1.043  1.189
+tt       stack   130.90     150.79     126.05  1.038  1.196
+ss_cold  P1      23.50      28.13      23.26   1.011  1.210
+ss_cold  P2      38.39      43.65      39.66   0.968  1.101
+ss_cold  P3      38.39      43.65      39.66   0.968  1.101
+ss_cold  P4      38.39      43.63      39.66   0.968  1.100
+ss_cold  stack   138.69     159.07     142.23  0.975  1.118
+=======  ======  =========  =========  ======  =====  =====
 
-P2 to P4 read the same because each has the same gate-source voltage and
-carries the same current.
+P2 to P4 read alike because each has the same gate-source voltage and carries
+the same current.
 
 1.3 Calculation
 ---------------
 
-The calculated figures come from the hv MOS tables of the SG13G2 Process
-Specification. The mobility is derived from the saturation current at 3.3 V of
-the short-channel device with a velocity-saturation model (saturation velocity
-1e7 cm/s for electrons and 8e6 cm/s for holes, effective length and oxide
-thickness from the same tables). It is then moved to each device's gate
-voltage along the universal mobility curve (E0 of 0.9 MV/cm and exponent 1.85
-for electrons, 0.45 MV/cm and 1 for holes), scaled as T^-1.5 with the
-threshold rising 1 mV/K on cooling, and ss_cold uses the worst-case columns.
-The triode equation is then solved for each device in turn from the supply end,
-with the design sizes (200 µm by 0.6 µm NMOS, 400 µm by 0.5 µm PMOS) and no
-body effect because each bulk is tied to its source.
+The calculation takes the threshold, saturation current, effective length and
+oxide thickness of the hv devices from the SG13G2 Process Specification
+(typical columns at tt, worst-case columns at ss_cold), derives the mobility
+from the saturation current with a velocity-saturation model, and moves it to
+each gate voltage along the universal mobility curve and to the corner
+temperature as T^-1.5 with the threshold rising 1 mV/K on cooling. It then
+solves the triode equation for each device in turn from the supply end with
+the design sizes (200 µm by 0.6 µm NMOS, 400 µm by 0.5 µm PMOS), no body
+effect and no wiring, which is why the extracted ratios sit 0.1 to 0.4 above
+the schematic ones.
 
 The runner fails when the simulated and calculated resistance of any device or
 stack differ by more than a factor of 1.6 either way. A copy of the schematic
@@ -100,41 +115,45 @@ applied to every device and not only to the stacks.
 The PMOS stack is also run with G2 to G4 tied to a fixed 10.5 V, which is
 1.5 V below VCC but not below the sources once the devices above have
 dropped. This case is printed for information and is not compared with the
-calculation. Its figures are given below.
+calculation. Its figures are given below in Ω.
 
-==========  ==================  ======================
-device      tt sim (Ω)          ss_cold sim (Ω)
-==========  ==================  ======================
-P1          22.57               23.50
-P2          39.59               43.27
-P3          48.94               61.04
-P4          80.89               1688
-stack       192.0               1816
-==========  ==================  ======================
+=======  ==========  ==========  ==========  ==========
+device   tt          tt          ss_cold     ss_cold
+         schematic   extracted   schematic   extracted
+=======  ==========  ==========  ==========  ==========
+P1       22.57       27.21       23.50       28.13
+P2       39.59       45.75       43.27       50.15
+P3       48.94       59.05       61.04       81.18
+P4       80.89       575.0       1688        2298
+stack    192.0       707.0       1816        2457
+=======  ==========  ==========  ==========  ==========
 
-At ss_cold P4 is left with a source-gate voltage of about 1.1 V and saturates.
-EL then falls to 6.55 V and P4 carries 5.06 V from source to drain. Gate
-levels fixed near VCC minus 1.5 V are therefore not enough, and ``adapt`` must
-hold each middle gate 1.5 V below its own source as the stack conducts.
+P4 is left with a source-gate voltage of 1.0 V to 1.2 V and saturates on the
+extracted netlist at both corners and on the schematic at ss_cold. At ss_cold
+on the extracted netlist EL falls to 4.6 V and P4 carries 6.9 V from source to
+drain. Gate levels fixed near VCC minus 1.5 V are therefore not enough, and
+``adapt`` must hold each middle gate 1.5 V below its own source while the stack
+conducts.
 
 2 Headroom
 ==========
 
 The on-resistance feeds the headroom budget of the design document (genstack:
 Stacked High-Voltage Stimulus Driver on IHP SG13G2, Section 4.1), which gives
-each stack 0.8 V at ss_cold. The drops at 3 mA are compared with it below.
+each stack 0.8 V at ss_cold. The drops at 3 mA on the extracted netlists are
+compared with it below.
 
 =================================  ========  ===========  ========
 stack                              tt        ss_cold      budget
 =================================  ========  ===========  ========
-``stack_n4``                       0.157 V   0.132 V      0.8 V
-``stack_p4``, tracking gates       0.393 V   0.416 V      0.8 V
-``stack_p4``, gates at 10.5 V      0.576 V   5.45 V       0.8 V
+``stack_n4``                       0.214 V   0.188 V      0.8 V
+``stack_p4``, tracking gates       0.452 V   0.477 V      0.8 V
+``stack_p4``, gates at 10.5 V      2.12 V    7.37 V       0.8 V
 =================================  ========  ===========  ========
 
-Both stacks meet the budget with gates at their conducting levels. The PMOS
-stack breaks it at ss_cold when its middle gates do not track their sources
-(Section 1.4).
+Both stacks meet the budget with their gates at the conducting levels of the
+design. The PMOS stack breaks it at both corners when its middle gates do not
+track their sources (Section 1.4).
 
 3 CPU Time of One Period
 ========================
@@ -147,56 +166,62 @@ edges and conducts from 0 µs to 50 µs and from 60 µs to 110 µs, while G2 to
 G4 stay at 3.3 V. The largest time step elsewhere is 1 µs, and the PWL points
 of G1 every 0.5 ns are breakpoints, so no step across an edge exceeds 0.5 ns.
 The runner reads the G1 samples back and fails if a step over which G1 moves
-exceeds 0.5 ns or if it finds other than four edges.
+exceeds 0.5 ns or if it finds other than four edges. The kit's default
+tolerances are kept.
 
 Note that the middle gates stay at T1 while the stack is off, so the off
 stack is not biased as ``adapt`` would bias it and the bench says nothing about
 device stress.
 
-The figures of five repeated runs are listed below.
+The figures of five repeated runs on each netlist are listed below.
 
-=======================================  =================
-figure                                   value
-=======================================  =================
-ngspice ``rusage totalcputime``          0.17 s to 0.23 s
-ngspice total analysis time              0.07 s to 0.13 s
-CPU time of the ngspice process          0.17 s to 0.23 s
-accepted time points                     955
-largest step across a G1 edge            0.266 ns
-mean current of each conducting phase    3.000 mA
-=======================================  =================
+=======================================  =================  =================
+figure                                   schematic          extracted
+=======================================  =================  =================
+ngspice ``rusage totalcputime``          0.17 s to 0.23 s   1.45 s to 2.25 s
+ngspice total analysis time              0.07 s to 0.13 s   1.24 s to 1.95 s
+CPU time of the ngspice process          0.17 s to 0.23 s   1.46 s to 2.25 s
+accepted time points                     955                924
+largest step across a G1 edge            0.266 ns           0.257 ns
+mean current of each conducting phase    3.000 mA           3.000 mA
+=======================================  =================  =================
 
 This ngspice build is compiled with OpenMP, so ``rusage totalcputime`` prints
 its figure as "Total elapsed time". The runner also takes the user and system
 time of the ngspice process from the operating system, and with one thread the
-two agree. About 0.1 s of each run is spent reading the model library.
+two agree. About 0.1 s of each run is spent reading the model library. The
+extracted ``stack_n4`` holds 580 wiring resistors and 76 capacitors, and the
+time per time point grows ten to fifteen times over the schematic.
 
 The Monte Carlo budget of the design document (Section 4.5) allows about 15 s
 of CPU time per sample for one transient covering the cathodic and anodic
 phases of codes 1 to 6 and a discharge-only run, about 1 ms of simulated time
-or two periods. At the rate above the stack alone uses about 0.4 s of that.
-The whole driver has many more devices, and its extracted netlist adds
-parasitic capacitance, so the budget is to be redone from the extracted
-netlist of ``stimdrv``.
+or two periods. At the extracted rate above, one NMOS stack alone takes 3 s to
+4.5 s of that. The driver holds two NMOS and two PMOS stacks (the extracted
+PMOS stack is the larger netlist) besides the DAC, ``adapt`` and the shifters.
+Four stacks at this rate would take 12 s to 18 s, so the 15 s per sample is at
+risk on netlists extracted with full wiring resistance. The budget is to be
+redone from the extracted netlist of ``stimdrv``.
 
 4 Runs
 ======
 
-The figures in this document were produced on 2026-12-20 from the project
-root, with PDK_ROOT set and the schematic netlists that ``xschem/netlist.sh``
-writes into ``build/netlist``, by the command below.
+The figures in this document were produced on 2026-12-20 at 17:19 UTC from
+the project root with PDK_ROOT set, on the build of commit ee250b1. The
+extracted netlists were those that ``signoff extract`` had written into
+``build/extracted``, and the schematic netlists those that
+``xschem/netlist.sh`` had written into ``build/netlist``. The two commands are
+given below.
 
 .. code-block:: sh
 
-   python3 benches/stacks/run.py --netlist-dir build/netlist
+   python3 benches/stacks/run.py
+   python3 benches/stacks/run.py --netlist-dir build/netlist --out build/bench/stacks-schematic
 
-No extracted netlist of the stacks existed at that time, so every figure above
-is from the schematic netlists. The command without ``--netlist-dir`` reads
-``build/extracted``, and the figures are to be replaced by that run once
-``signoff extract`` has written the extracted stacks. The run used ngspice-45
-with one thread on an 8-core AMD EPYC machine shared with other jobs, and the
-whole command took 0.9 s of wall time. It writes each corner's deck, netlists,
-copy of the kit's ``.spiceinit`` and log into ``build/bench/stacks``.
+Both exited with 0. The first took 4.5 s and the second 0.6 s of wall time
+with ngspice-45 and one thread per run, on an 8-core AMD EPYC machine shared
+with other jobs. Each run writes every corner's deck, netlists, copy of the
+kit's ``.spiceinit`` and log into its own run folder.
 
 The runner takes the options below.
 

@@ -118,6 +118,8 @@ def place_device(name, mos, kind, source, drain, high=False):
     strip_left = mos.activ.left + tech.CNT_C - 50
     strip = db.Box(strip_left, low, strip_left + tech.CNT_A + 100, high_y)
     vias1(art, strip, tech.V1_C, tech.V1_C1)
+    if kind != "substrate":
+        vias1(art, db.Box(inner_outer.left, low, inner_outer.left + TIE, high_y), tech.V1_C, tech.V1_C1)
     source_exit = art.box(tech.METAL2, outline.left, low, strip.right, high_y)
 
     # drain plate and exit; a tub's NWell ring takes the drain
