@@ -89,6 +89,7 @@ def test_seconds_line_must_appear_once():
     "op simulation(s) aborted",
     "Warning: source stepping failed",
     "Warning: singular matrix:  check node n12",
+    "Warning: 'r1 a' is not a valid resistor instance line, ignored!",
 ])
 def test_error_lines_fail(line):
     assert bench.error_lines("ron_n4_ohm = 1\n" + line + "\n") == [line]

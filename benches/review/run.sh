@@ -44,7 +44,8 @@ for deck in "${decks[@]}"; do
     [ "$status" -eq 0 ] || fail "$name: ngspice exit status $status, see $dir/$name.log"
 
     # ngspice batch mode exits 0 after most errors, so the log is read as well
-    if grep -Eiq 'error|aborted|timestep too small|singular matrix' "$dir/$name.log"; then
+    # A malformed element line is only a warning, and the element is dropped.
+    if grep -Eiq 'error|aborted|timestep too small|singular matrix|ignored|not a valid' "$dir/$name.log"; then
         fail "$name: ngspice reported an error, see $dir/$name.log"
     fi
 

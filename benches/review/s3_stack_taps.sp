@@ -6,12 +6,12 @@ s3 off hv PMOS stack node placement against the taps
 .lib cornerMOShv.lib mos_tt
 .temp 37
 
-.param vcc       = 12
-.param tap1      = 3.3
-.param tap2      = 6.6
-.param tap3      = 9.9
-.param offset    = 1
-.param margin    = 0.3
+.param vcc               = 12
+.param tap1              = 3.3
+.param tap2              = 6.6
+.param tap3              = 9.9
+.param offset            = 1
+.param margin            = 0.3
 .param threshold_current = 80u
 
 * ============================================================================
@@ -52,6 +52,7 @@ xp4    el  gate4  n3   n3   sg13_hv_pmos w=400u l=0.5u
 * Runs
 * ============================================================================
 * plan       taps 3.3 V apart, gates one threshold plus 0.3 V inside the taps
+* before     taps 3.3 V apart, gates at the taps
 * equal      taps at 0.25, 0.5 and 0.75 of VCC with the same gate offset
 * direct     taps at 0.25, 0.5 and 0.75 of VCC, gates at the taps
 
@@ -74,6 +75,23 @@ echo "s3_plan_p2_vds = $&p2_vds"
 echo "s3_plan_p3_vds = $&p3_vds"
 echo "s3_plan_p4_vds = $&p4_vds"
 
+alterparam offset = 0
+alterparam margin = 0
+reset
+op
+let p1_vds = v(vcc) - v(n1)
+let p2_vds = v(n1) - v(n2)
+let p3_vds = v(n2) - v(n3)
+let p4_vds = v(n3) - v(el)
+let p2_vsg = v(n1) - v(gate2)
+echo "s3_before_p2_vsg = $&p2_vsg"
+echo "s3_before_p1_vds = $&p1_vds"
+echo "s3_before_p2_vds = $&p2_vds"
+echo "s3_before_p3_vds = $&p3_vds"
+echo "s3_before_p4_vds = $&p4_vds"
+
+alterparam offset = 1
+alterparam margin = 0.3
 alterparam tap1 = 3.0
 alterparam tap2 = 6.0
 alterparam tap3 = 9.0

@@ -113,7 +113,7 @@ FIGURE_LINE = re.compile(r"^\s*=\s*(" + NUMBER + r")\s*$")
 NAME_START = re.compile(r"^\s*([A-Za-z_]\w*)(.*)$")
 ERROR_LINE = re.compile(
     r"error|aborted|timestep too small|singular matrix|no convergence"
-    r"|failed|not found|unknown subckt|can't find|cannot open",
+    r"|failed|not found|unknown subckt|can't find|cannot open|ignored|not a valid",
     re.IGNORECASE)
 # ngspice moves on to its next homotopy after these two, and a final failure
 # prints its own error line.

@@ -1,0 +1,83 @@
+..
+   ----------------------------------------------------------------------------
+   cells.rst    datasheet of the central cells
+   ----------------------------------------------------------------------------
+
+====================
+Central Cells
+====================
+
+1 Construction
+==============
+
+Every device of a stack sits in a well of its own. An hv NMOS is placed in an
+isolated p-well tub: a closed p-tap ring around the device is tied to its
+source by Metal1, an NWell ring with an n-tap ring closes the tub at the
+sides, and drawn nBuLay (32/0) closes it underneath. The NWell ring is tied to
+the drain, so the tub junction never sees more than the device's own
+drain-source voltage. An hv PMOS is placed in its own NWell with a closed
+n-tap ring tied to its source. Every cell is closed by a p-tap substrate ring
+on GND.
+
+A well that can rise above 9.9 V gets a PWell:block ring, because the NWell to
+substrate breakdown of the PDK lies near 10.8 V without it. The block
+description gives the highest voltage of each level of a stack, and the
+generator draws the ring where that level exceeds 9.9 V.
+
+The devices are drawn with vertical gates joined by a poly bar above the
+diffusion. Sources are joined by a Metal1 bar below the diffusion that runs
+into the p-tap (or n-tap) ring, drains by a Metal2 plate over the device, and
+the gate bar leaves upward on Metal2. Source and drain leave the well sideways
+on Metal2 at the same height, so neighbours in a stack join with one straight
+strap.
+
+The dimensions that set the size of a well are given below with the rule that
+sets each of them.
+
+===========================================  ==========  ==============
+dimension                                    value       rule
+===========================================  ==========  ==============
+ThickGateOx beyond the device diffusion      0.27 µm     TGO.a
+ThickGateOx to the tie ring diffusion        0.27 µm     TGO.b
+tie ring and guard ring diffusion width      0.34 µm     Cnt.c, LU.d1
+p-tap ring to the NWell ring of a tub        0.39 µm     nmosi.c
+NWell ring width of a tub                    1.06 µm     NW.e, both sides
+nBuLay inside the NWell ring's outer edge    0.20 µm     nmosi.b
+PWell:block ring beyond the NWell            1.20 µm     PWB.a
+PWell between tubs, plain                    3.20 µm     NBL.c
+PWell between tubs, beside a block ring      3.20 µm     NBL.c
+NWell to NWell, PMOS wells with block rings  5.60 µm     NBL.c, PWB ring
+===========================================  ==========  ==============
+
+2 Cells
+=======
+
+The cells of the library are listed below. Sizes come from the schematic
+netlists. The areas are the ``area_um2`` figures of
+``signoff run signoff/stimdrv.toml`` on 2026-12-20 (the run of the commit
+that added this file).
+
+==============  ==========================================  ===================  ============
+cell            devices (W / L, fingers)                    ports                area (µm²)
+==============  ==========================================  ===================  ============
+``nmos_tub``    M1 hv NMOS 10 / 0.6 µm, 2, with block ring  D G S GND           196.19
+``pmos_well``   M1 hv PMOS 20 / 0.5 µm, 2                   D G S GND           187.25
+``guard_nmos``  M1 hv NMOS 10 / 0.6 µm, 2, bulk on GND      D G S GND VDDH      107.21
+``stack_n4``    N1 to N4 hv NMOS 200 / 0.6 µm, 20 each      SNK G1 to G4 n12    2350.9
+                                                            n23 n34 EL GND
+``stack_p4``    P1 to P4 hv PMOS 400 / 0.5 µm, 40 each      VCC G1 to G4 p12    3224.5
+                                                            p23 p34 EL GND
+==============  ==========================================  ===================  ============
+
+``guard_nmos`` places its device in the substrate inside a p-tap ring on GND
+and an n-tap ring in its own NWell band on VDDH. In ``stack_n4`` only N4's tub
+has a block ring (levels 3, 6, 9 and 12 V). In ``stack_p4`` every well has one,
+because a conducting stack lifts all four wells to near VCC.
+
+3 Checks
+========
+
+Every cell passes the PDK's KLayout DRC deck and the LVS and extraction of
+``signoff``. The guard-ring closure check (``make check``) reads the ring list
+that the GDS writer puts beside each layout and fails where a ring's
+diffusion, contacts or Metal1 do not close around its devices.

@@ -1,0 +1,408 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst    design review findings and their state
+   ----------------------------------------------------------------------------
+
+=======================
+Design Review Findings
+=======================
+
+The plan of the stimulus driver (genstack: Stacked High-Voltage Stimulus
+Driver on IHP SG13G2) carries the fixes of twelve faults found before design
+work started (R1 to R12, Design Review of the Stimulus Driver Plan). A second
+reading of the plan raised five more cases (S1 to S5). Each finding keeps its
+fix and the test or run that must cover it. A finding is open until that test
+or run exists and passes.
+
+Only the central cells exist so far: the hv devices in their own wells, the
+4-high NMOS and PMOS stacks, the guard rings with their check, the DRC fault
+and the stack benches for on-resistance and for the CPU time of one period.
+None of these covers a finding on its own, so every finding below is open and
+names the row of the pending list (``signoff/pending``) under which it waits.
+
+1 First Design Review
+=====================
+
+The twelve findings of the first design review are listed below with their
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 16 16 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - pending row
+     - state
+   * - R1
+     - Middle gates that follow the phase overstress the sink leg at codes 1
+       to 3. At code 1 EB sits near 10.4 V while leg B is driven low, which
+       puts 7.1 V gate to drain on N4 and 7.1 V gate to source on P4. A
+       stress run at code 6 alone would pass.
+     - blocks row 3
+     - ``adapt`` derives every middle gate from its own electrode and the
+       taps in every state. A conducting NMOS stack divides EB minus SNK over
+       its four devices.
+     - row 3a at codes 0 to 7, both loads, whole periods, every corner
+     - ``stimdrv:spec:stress_pulses``, ``genstack:cell:leg``
+     - open
+   * - R2
+     - An off PMOS stack over an electrode near 0 V, with its gates at VCC,
+       T3, T2 and T1, leaves its middle devices at the full 3.3 V tap
+       interval.
+     - blocks row 3
+     - The gates of an off stack sit one threshold plus 0.3 V inside the
+       taps, meant to rest the nodes near 3, 6 and 9 V. The S3 run shows that
+       this offset does not place the nodes there (Section 2.3).
+     - rows 3a and 3c, ``leg`` bench over the full electrode range
+     - ``stimdrv:spec:stress_pulses``, ``stimdrv:spec:stress_forced``,
+       ``genstack:cell:leg``
+     - open
+   * - R3
+     - Middle gates that follow the electrode without bounds put 8 V to 9 V
+       on N1 in the gap after a cathodic phase at code 1, and 9 V to 11 V on
+       P1 in IDLE with the electrode at 0 V.
+     - blocks row 3
+     - Bounded tracking, N4 = min(T3, max(V, T1)) and N3 = min(T2, max(V,
+       T1)), with the mirror for the PMOS gates.
+     - row 3c, electrode forced from 0 V to 12 V with the leg off
+     - ``stimdrv:spec:stress_forced``, ``genstack:cell:leg``
+     - open
+   * - R4
+     - Ladder segments, tap followers and the middle devices of off stacks
+       each span a whole tap interval, so any tap error goes straight past
+       3.3 V. The mismatch run never reads stress.
+     - likely to break row 3
+     - Every ladder segment is split into two resistors over wells of their
+       own, nodes are placed as for R2, and stress is read in every mismatch
+       sample as the binding row 3d.
+     - row 3d, ``tapgen`` bench with the tap error printed
+     - ``stimdrv:spec:stress_mismatch``, ``genstack:cell:ladder``,
+       ``genstack:cell:tapgen``
+     - open
+   * - R5
+     - A conducting NMOS stack sits under a 12.5 V electrode during the
+       break-before-make gap, and the DAC then slews an electrode by about
+       10 V at 1 V/ns. Moving 1.2 pF of gate that fast takes about 1 mA
+       against a few µA of ``adapt`` bias.
+     - blocks row 3
+     - Fixed edge order (sink stack, DAC, source stack, and the reverse at
+       the end), clamps driven by the electrode that drag the gates of their
+       own leg, stress benches stepping at 0.5 ns or finer across edges.
+     - rows 3a and 3c at every edge
+     - ``stimdrv:spec:stress_pulses``, ``stimdrv:spec:stress_forced``,
+       ``genstack:cell:leg``
+     - open
+   * - R6
+     - During a VCC ramp the nodes of an off PMOS stack are charged only by
+       leakage (about 1.3 nA where 9 nA is needed in 100 µs). n1 ends near
+       7.6 V, which puts 4.4 V on P1 and 5.3 V gate to drain on P2.
+     - likely to break row 3
+     - Clamps from each internal node to one diode drop from the next gate,
+       fed from the taps. Ramps of 10 µs and 100 µs, also at ss_cold.
+     - row 3b, ``tapgen`` and ``leg`` ramp benches
+     - ``stimdrv:spec:stress_ramp``, ``genstack:cell:tapgen``,
+       ``genstack:cell:leg``
+     - open
+   * - R7
+     - A ladder hung from VDDH with VCC up first gives taps of 0 V, 4.55 V and
+       9.1 V and 3.85 V on N2. With VDDH up before VDD the shifter latches
+       take random states and ``ctl`` can decode a phase with a random code,
+       up to 3.5 mA of uncommanded current. The ladder current also flowed
+       into VDDH.
+     - risk to row 3, safety
+     - Ladder from VCC to GND (3.3 : 3.3 : 3.3 : 2.1) carrying at most 3 µA.
+       ``vddok`` holds IDLE with the DAC off until VDD is valid, and ``lsh``
+       powers up with P1 off. S1 and S3 change this fix.
+     - row 3b in both power-up orders, power-up bench of ``ctl`` with VDD
+       held at 0 V
+     - ``stimdrv:spec:stress_ramp``, ``genstack:cell:ladder``,
+       ``genstack:cell:level_shifters``
+     - open
+   * - R8
+     - With f = 0.665 the residual of a pulse train settles at
+       f dQ / (1 - f), three times the one-period figure. The old budget
+       already overran the 25 pC that steady state allows and left out the
+       internal nodes of the NMOS stacks.
+     - likely to break row 4
+     - Row 4 is held in periodic steady state, computed from dQ and f and
+       compared once with a run of twelve periods. The budget is 25 pC and
+       includes the electrode, the internal nodes and SNK.
+     - ``residual`` bench, its twelve-period cross-check, the
+       known-imbalance case
+     - ``stimdrv:spec:residual_code6``, ``stimdrv:spec:residual_code1``
+     - open
+   * - R9
+     - 25 pC on 319 nF is 78 µV within a 0.47 V swing, finer than the
+       default tolerances of ngspice.
+     - likely to break row 4 silently
+     - Tightened tolerances. The bench must read an ideal source pair 5 pC
+       apart within 10 % before it is used.
+     - ``residual`` known-imbalance test
+     - ``stimdrv:spec:residual_code6``, ``stimdrv:spec:residual_code1``
+     - open
+   * - R10
+     - A short-channel cascode gives the DAC 73 kΩ to 300 kΩ of output
+       resistance with the kit's DIBL, which leaves 78 pC to 320 pC per
+       pulse. The old budget line for it was also inconsistent.
+     - risk to row 4 and area
+     - Output resistance of at least 8 MΩ at every corner, L of about 2 µm
+       to 3 µm, the figure printed by the ``dac3`` bench, area budgeted.
+     - ``dac3`` bench output-resistance figure
+     - ``genstack:cell:dac3``
+     - open
+   * - R11
+     - 40 mismatch samples at 5 corners, each with codes 1 to 6 over full
+       periods, take about 5.5 h on 2 cores at the first design's rate, far
+       past the 60-minute CI.
+     - blocks the CI
+     - One lean transient per sample and a discharge-only run for f, 25 of
+       the 60 minutes, with the CPU time per period measured in the first
+       build step.
+     - CPU time figures of Stack Bench Figures, Section 3 (first input:
+       1.45 s to 2.25 s per period through the extracted ``stack_n4``), CI
+       time of each landing, Monte Carlo bench
+     - ``stimdrv:spec:stress_mismatch``, ``stimdrv:spec:mismatch_yield``
+     - open
+   * - R12
+     - The kit's ``run_lvs.py`` exits 0 on "Netlists don't match" and when it
+       prints no verdict, so a check of its exit code passes the T2 short
+       and a truncated run.
+     - risk to the KLayout LVS invariant
+     - A cell passes only on the exact line "Congratulations! Netlists
+       match." in the log of its own run.
+     - tests with the T2-short copy, a garbled schematic netlist and a
+       missing klayout
+     - ``genstack:check:klayout_lvs``
+     - open
+
+R11 stays open until the Monte Carlo bench exists and its CPU time is known.
+The stack bench gives only the rate of one NMOS stack, and four stacks at that
+rate would already take 12 s to 18 s of the 15 s allowed per sample.
+
+2 Second Design Review
+======================
+
+The five cases of the second reading are listed below. S3 and S4 were run as
+stand-in circuits of kit devices at the tt corner. S1, S2 and S5 concern
+blocks that are not built yet, so each is held as a design rule for those
+blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 29 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix chosen
+     - covered by
+     - state
+   * - S1
+     - VDD rises slowly at ss_cold with VCC and VDDH up and every input at 0.
+       ``vddok`` releases IDLE near 0.9 V, where the ``lsl`` inputs have
+       about 20 mV of overdrive and may still hold a power-up state of
+       CAT = 1 and AMP = 6, so ``ctl`` drives 3 mA into the electrodes. A
+       brownout to 0.95 V can hold a phase on after CAT falls.
+     - safety, no row shows it
+     - ``vddok`` releases IDLE only after a replica of the weakest ``lsl``
+       has switched both ways (Section 2.1).
+     - slow VDD ramp and brownout bench of the shifters,
+       ``genstack:cell:level_shifters``
+     - open
+   * - S2
+     - Row 4 has only a max of 100 nA, and ``mc.pass`` applies the same
+       limit. An anodic phase 200 pC ahead at code 6 gives a residual of
+       about -800 nA, which meets the max, so the sample counts as good.
+     - false pass of rows 4 and 5
+     - Every residual figure, and the residual inside ``mc.pass``, is the
+       magnitude of the computed current (Section 2.2).
+     - post-script tests of the ``residual`` and ``mc`` benches,
+       ``stimdrv:spec:residual_code6``, ``stimdrv:spec:residual_code1``,
+       ``stimdrv:spec:mismatch_yield``
+     - open
+   * - S3
+     - With the taps 3.3 V apart, the middle devices of an off stack keep
+       nearly the whole tap interval, and the 0.3 V of allowances takes them
+       past 3.3 V. ``lsh`` ties its limiting gates to the same taps. The run
+       gives 3.16, 3.21, 3.22 and 2.41 V on P1 to P4.
+     - blocks row 3
+     - Four equal ladder segments (taps at 0.25, 0.5 and 0.75 of VCC) for
+       the stacks, ``lsh`` and the followers, off-stack gates at the taps
+       with no threshold offset, headroom redone with T1 at 3.0 V
+       (Section 2.3).
+     - ``s3_stack_taps.sp`` stand-in, ``tapgen`` and ``leg`` benches, row 3,
+       ``genstack:cell:ladder``, ``genstack:cell:tapgen``,
+       ``genstack:cell:level_shifters``, ``genstack:cell:leg``
+     - open
+   * - S4
+     - Logic between GND and exactly 3.3 V overshoots its rails on every
+       edge through the gate-drain capacitance, so an ordinary inverter
+       cannot meet a 3.3 V limit with no tolerance. The run gives 3.44 V
+       drain to source on the NMOS.
+     - blocks row 3
+     - ``ctl``, ``vddok``, the ``lsl`` outputs and the N1 gate drive run from
+       an internal rail near 3.0 V derived from VDDH, and the N1 headroom is
+       redone at that gate level (Section 2.4).
+     - ``s4_inverter_edges.sp`` stand-in, row 3a,
+       ``genstack:cell:level_shifters``, ``genstack:cell:leg``
+     - open
+   * - S5
+     - The shared DAC cancels amplitude error but not width error. CAT and
+       ANO pass through separate ``lsl`` channels and ``lsh`` paths, and each
+       ns of width difference leaves 3 pC at code 6 against a margin of
+       2 pC. A 5 mV threshold difference in ``lsl`` at ss_cold and 1.08 V can
+       move a 20 ns delay by about 1 ns.
+     - likely to break rows 4 and 5
+     - A width-mismatch line of 3 pC per ns in the charge budget, both
+       phases started and stopped through one shared level-shifter path with
+       the leg selected beforehand, matched ``lsh`` paths (Section 2.5).
+     - width-difference figure of the shifter bench over mismatch, row 5,
+       ``genstack:cell:level_shifters``, ``stimdrv:spec:residual_code6``,
+       ``stimdrv:spec:mismatch_yield``
+     - open
+
+2.1 S1, Release of IDLE
+-----------------------
+
+``vddok`` must release IDLE only after a replica of the weakest ``lsl``
+channel has switched in both directions, and the replica must switch below
+1.08 V at every corner and in every mismatch sample. The shifter bench ramps
+VDD slowly from 0 V and also drops it from 1.2 V to 0.95 V and back, with
+CAT = 1 and AMP = 6 forced into the latches beforehand, and the electrode
+current must stay below 100 nA throughout unless a phase is commanded.
+
+2.2 S2, Sign of the Residual
+----------------------------
+
+Every residual figure (``residual.code6_na``, ``residual.code1_na``) and the
+residual that ``mc.pass`` compares with its limit are the magnitude of the
+computed current. The post scripts are tested with a known imbalance just past
+100 nA in each direction, both of which must fail, and just inside it in each
+direction, both of which must pass.
+
+signoff already fails a figure that meets a lone max only by being negative,
+so a ``residual.code6_na`` of -800 nA would fail row 4 as it stands, while
+-50 nA would pass. ``mc.pass`` is the project's own 0 or 1 figure, and signoff
+sees only that figure, so the magnitude must be taken inside the script that
+computes it.
+
+2.3 S3, Off-Stack Node Placement
+--------------------------------
+
+The deck ``benches/review/s3_stack_taps.sp`` holds four hv PMOS devices
+(W = 400 µm, L = 0.5 µm), each in its own well tied to its source, from
+VCC = 12 V to an electrode at 0 V. P1 has its gate at VCC. The gates of P2 to
+P4 come from ideal taps through behavioural sources that stand in for
+``adapt``. The threshold is the source-gate voltage of a diode-connected
+replica at 0.1 µA per square (80 µA), which reads 0.635 V, so "one threshold
+plus 0.3 V" is 0.935 V. The operating point is taken at tt and 37 °C.
+
+The figures below were printed by ``benches/review/run.sh`` on 2026-12-20.
+Voltages are drain to source of each device in V.
+
+==========  ==================  ====================  =====  =====  =====  =====
+variant     taps                gates of P2 to P4     P1     P2     P3     P4
+==========  ==================  ====================  =====  =====  =====  =====
+plan        3.3, 6.6, 9.9 V     0.935 V below taps    3.156  3.212  3.223  2.410
+before      3.3, 6.6, 9.9 V     at the taps           3.162  2.450  3.148  3.240
+equal       3.0, 6.0, 9.0 V     0.935 V below taps    3.840  3.000  2.994  2.166
+direct      3.0, 6.0, 9.0 V     at the taps           3.000  3.000  3.000  3.000
+==========  ==================  ====================  =====  =====  =====  =====
+
+The off stack carries about 100 pA, and its nodes settle where the leakage of
+the four devices agrees, not one threshold beyond their gates. In the plan
+case the node under P1 rests 0.12 V below the gate of P2 instead of 0.64 V
+above it. The middle devices keep 3.21 V and 3.22 V, which leaves 0.08 V for
+the 0.3 V of allowances of the device-stress budget, and P1 takes 3.16 V as
+well. The case holds, although the model does not give its node voltages (it
+expects 2.4, 3.3, 3.3 and 3.0 V from P1 to P4). The arrangement from before
+the R2 fix puts 3.24 V on P4 rather than the 3.9 V to 4.1 V that R2 expected,
+and fails all the same.
+
+A threshold offset applied to equal taps puts 3.84 V on P1, so the chosen fix
+drops the offset together with the tap change. With equal taps and the gates
+at the taps every device sees the same terminal voltages and takes a quarter
+of VCC, which holds for matched devices at any temperature. Mismatch and the
+leakage of each NWell to the substrate, which the stand-in leaves out, move
+the nodes off that point.
+
+The rule for the later blocks is as follows.
+
+* ``ladder`` and ``tapgen`` give T1, T2 and T3 at 0.25, 0.5 and 0.75 of VCC
+  (3.0, 6.0 and 9.0 V at 12 V) from four equal segments.
+* ``adapt`` holds the gates of an off stack at the levels where its nodes are
+  meant to rest, with no threshold offset, and the ``leg`` bench prints every
+  node of an off stack at every corner.
+* ``lsh`` ties its limiting gates to the new taps, so neighbouring nodes sit
+  3.0 V apart.
+* The headroom of the conducting NMOS stack is redone with its gates at
+  T1 = 3.0 V.
+
+2.4 S4, Rail Overshoot of the Low-Side Logic
+--------------------------------------------
+
+The deck ``benches/review/s4_inverter_edges.sp`` holds one inverter of an hv
+NMOS (W = 1 µm, L = 0.6 µm) and an hv PMOS (W = 2 µm, L = 0.5 µm) between GND
+and the rail, with 3 fF at its output. An ideal input swings between 0 V and
+the rail with 0.2 ns edges. The transient runs at tt and 37 °C with a 1 ps
+step. The second run lowers both the rail and the input swing to 3.0 V, as the
+chosen fix does.
+
+The figures below were printed by ``benches/review/run.sh`` on 2026-12-20.
+They are the largest magnitudes over the run in V.
+
+===============================  ===========  ===========
+figure                           rail 3.3 V   rail 3.0 V
+===============================  ===========  ===========
+NMOS drain to source             3.437        3.137
+NMOS gate to drain               3.300        3.000
+PMOS drain to source             3.394        3.094
+PMOS gate to drain               3.300        3.000
+===============================  ===========  ===========
+
+The output rises 137 mV above the rail on the rising input edge and falls
+94 mV below GND on the falling one. The gate-drain voltage stays at the rail,
+because the input has already moved away from its rail when the output
+overshoots. The case holds. With the 3.0 V rail the same inverter keeps
+0.16 V below the limit.
+
+The rule for the later blocks is that every switching node of the low-side
+domain swings between GND and the internal rail near 3.0 V. VDDH reaches only
+the devices that make that rail, and those devices are read by row 3 like
+every other. N1 of each NMOS stack is driven from the same rail, and the
+headroom of the conducting stack is redone at that gate level, which matches
+T1 of the S3 fix.
+
+2.5 S5, Width Mismatch of the Two Phases
+----------------------------------------
+
+The charge budget gains a width-mismatch line of 3 pC per ns of difference
+between the cathodic and anodic phase at code 6. Until other lines are cut,
+that line must fit the present 2 pC margin, which allows 0.67 ns. The start
+and stop of both phases are timed through one shared level-shifter path, with
+the leg selected before the phase starts, and the ``lsh`` paths of the two
+legs are matched. The shifter bench prints the width difference at ss_cold
+with VDD at 1.08 V in every mismatch sample.
+
+3 Runs
+======
+
+Both review decks are run from the project root as shown below.
+
+.. code-block:: sh
+
+   benches/review/run.sh
+
+The runner copies each deck and the kit's ``.spiceinit`` into a run folder of
+its own (``REVIEW_RUN_DIR``, or a new folder under ``TMPDIR``), sets
+``PDK=ihp-sg13g2`` and one thread, and runs ngspice in batch mode with a
+600 s time-out. It exits with 1 when PDK_ROOT, ngspice, the kit's
+``.spiceinit`` or a deck is missing, when ngspice exits with an error or runs
+out of time, when the log holds an error line, and when a deck prints no
+figure or a figure that is not a number. The figures of Sections 2.3 and 2.4
+come from the run of 2026-12-20 with ngspice-45, which exited with 0. No
+other corner was run, and neither deck is part of the sign-off configuration.
