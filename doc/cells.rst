@@ -74,7 +74,34 @@ and an n-tap ring in its own NWell band on VDDH. In ``stack_n4`` only N4's tub
 has a block ring (levels 3, 6, 9 and 12 V). In ``stack_p4`` every well has one,
 because a conducting stack lifts all four wells to near VCC.
 
-3 Checks
+3 Current Density
+=================
+
+A stack carries the electrode current, 3 mA at code 6, for one 50 µs phase in
+each 500 µs period. The narrowest parts of its path are compared below at that
+peak current with the DC limits of the SG13G2 Process Specification
+(Section 2.15, 11 years at 105 °C). The counts were read from the GDS of
+``stack_n4`` built on 2026-12-20. The source path of each device has Metal2
+under the device and up the tie ring beside the Metal1 source bar, so the bar
+alone never carries the whole current.
+
+=====================================  ==============  ================  =============
+path                                   size            at 3 mA           limit
+=====================================  ==============  ================  =============
+Metal2 exit between neighbours         2.0 µm wide     1.5 mA/µm         2 mA/µm
+Metal2 source strap under a device     1.13 µm high    shares the        2 mA/µm
+                                                       current with M1
+Metal1 strip of an inner S/D column    0.26 µm wide    0.30 mA (NMOS)    0.36 mA
+Via1 on the source of N1               118             25 µA each        0.4 mA
+Via1 from one drain to the next        333             9 µA each         0.4 mA
+  source
+Contacts of one S/D column             29              10 µA each        0.3 mA
+=====================================  ==============  ================  =============
+
+The average over a period is a tenth of these figures, because each stack
+conducts in one phase only.
+
+4 Checks
 ========
 
 Every cell passes the PDK's KLayout DRC deck and the LVS and extraction of

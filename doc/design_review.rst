@@ -120,7 +120,7 @@ state.
      - row 3b in both power-up orders, power-up bench of ``ctl`` with VDD
        held at 0 V
      - ``stimdrv:spec:stress_ramp``, ``genstack:cell:ladder``,
-       ``genstack:cell:level_shifters``
+       ``genstack:cell:level_shifters:vddok``, ``genstack:cell:level_shifters:lsh``
      - open
    * - R8
      - With f = 0.665 the residual of a pulse train settles at
@@ -163,7 +163,7 @@ state.
        the 60 minutes, with the CPU time per period measured in the first
        build step.
      - CPU time figures of Stack Bench Figures, Section 3 (first input:
-       1.45 s to 2.25 s per period through the extracted ``stack_n4``), CI
+       2.30 s to 3.41 s per period through the extracted ``stack_n4``), CI
        time of each landing, Monte Carlo bench
      - ``stimdrv:spec:stress_mismatch``, ``stimdrv:spec:mismatch_yield``
      - open
@@ -181,7 +181,7 @@ state.
 
 R11 stays open until the Monte Carlo bench exists and its CPU time is known.
 The stack bench gives only the rate of one NMOS stack, and four stacks at that
-rate would already take 12 s to 18 s of the 15 s allowed per sample.
+rate would already take 18 s to 27 s, more than the 15 s allowed per sample.
 
 2 Second Design Review
 ======================
@@ -211,7 +211,7 @@ blocks.
      - ``vddok`` releases IDLE only after a replica of the weakest ``lsl``
        has switched both ways (Section 2.1).
      - slow VDD ramp and brownout bench of the shifters,
-       ``genstack:cell:level_shifters``
+       ``genstack:cell:level_shifters:vddok``
      - open
    * - S2
      - Row 4 has only a max of 100 nA, and ``mc.pass`` applies the same
@@ -236,7 +236,7 @@ blocks.
        (Section 2.3).
      - ``s3_stack_taps.sp`` stand-in, ``tapgen`` and ``leg`` benches, row 3,
        ``genstack:cell:ladder``, ``genstack:cell:tapgen``,
-       ``genstack:cell:level_shifters``, ``genstack:cell:leg``
+       ``genstack:cell:level_shifters:lsh``, ``genstack:cell:leg``
      - open
    * - S4
      - Logic between GND and exactly 3.3 V overshoots its rails on every
@@ -248,7 +248,7 @@ blocks.
        an internal rail near 3.0 V derived from VDDH, and the N1 headroom is
        redone at that gate level (Section 2.4).
      - ``s4_inverter_edges.sp`` stand-in, row 3a,
-       ``genstack:cell:level_shifters``, ``genstack:cell:leg``
+       ``genstack:cell:level_shifters:ctl``, ``genstack:cell:leg``
      - open
    * - S5
      - The shared DAC cancels amplitude error but not width error. CAT and
@@ -261,7 +261,7 @@ blocks.
        phases started and stopped through one shared level-shifter path with
        the leg selected beforehand, matched ``lsh`` paths (Section 2.5).
      - width-difference figure of the shifter bench over mismatch, row 5,
-       ``genstack:cell:level_shifters``, ``stimdrv:spec:residual_code6``,
+       ``genstack:cell:level_shifters:lsl``, ``stimdrv:spec:residual_code6``,
        ``stimdrv:spec:mismatch_yield``
      - open
 

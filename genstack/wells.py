@@ -20,6 +20,7 @@ BLOCK_WIDTH = 1200            # PWell:block ring beyond the NWell edge
 HIGH_WELL = 9.9               # V, a well that can rise above this gets a PWell:block ring
 EXIT = 2000                   # height of the source and drain exits on Metal2
 GATE_EXIT = 1000              # width of the gate exit on Metal2
+PLATE_FLOOR = 640             # drain plate above the diffusion's lower edge, Mn.f from the source strap
 
 
 @dataclasses.dataclass
@@ -61,13 +62,18 @@ def tie_ring(art, name, kind, net, outer, devices, width=TIE):
     return inner
 
 
+def plate_span(mos):
+    """Lower and upper edge of the drain plate."""
+    return mos.activ.bottom + PLATE_FLOOR, mos.activ.top - 700
+
+
 def exit_band(mos):
     """The Metal2 band, in y, that the source and drain exits use."""
-    plate_top = mos.activ.top - 700
-    half = min(EXIT, plate_top - 400) // 2
+    bottom, top = plate_span(mos)
+    half = min(EXIT, top - bottom) // 2
     if half < 150:
         raise ValueError(f"finger width {mos.activ.height()} nm is too narrow for the Metal2 exits")
-    centre = tech.snap((400 + plate_top) // 2)
+    centre = tech.snap((bottom + top) // 2)
     return centre - half, centre + half
 
 
@@ -118,12 +124,19 @@ def place_device(name, mos, kind, source, drain, high=False):
     strip_left = mos.activ.left + tech.CNT_C - 50
     strip = db.Box(strip_left, low, strip_left + tech.CNT_A + 100, high_y)
     vias1(art, strip, tech.V1_C, tech.V1_C1)
-    if kind != "substrate":
-        vias1(art, db.Box(inner_outer.left, low, inner_outer.left + TIE, high_y), tech.V1_C, tech.V1_C1)
     source_exit = art.box(tech.METAL2, outline.left, low, strip.right, high_y)
 
+    # Metal2 under the device and up the tie ring doubles the source bar, which
+    # alone would carry the whole current at about 3 mA/um.
+    if kind != "substrate":
+        column = db.Box(inner_outer.left, inner_outer.bottom, inner_outer.left + TIE, high_y)
+        art.add(tech.METAL2, column)
+        vias1(art, column, tech.V1_C, tech.V1_C1)
+        art.box(tech.METAL2, inner_outer.left, inner_outer.bottom, mos.source_bar.right, mos.activ.bottom)
+        vias1(art, db.Box(mos.source_bar.left, inner_outer.bottom, mos.source_bar.right, mos.source_bar.top), tech.V1_C1, tech.V1_C)
+
     # drain plate and exit; a tub's NWell ring takes the drain
-    plate = db.Box(mos.drain_strips[0].left, mos.drain_strips[0].bottom, mos.drain_strips[-1].right, mos.activ.top - 700)
+    plate = db.Box(mos.drain_strips[0].left, plate_span(mos)[0], mos.drain_strips[-1].right, plate_span(mos)[1])
     art.add(tech.METAL2, plate)
     for column in mos.drain_strips:
         vias1(art, db.Box(column.left, plate.bottom, column.right, plate.top), tech.V1_C, tech.V1_C1)
