@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS  := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
 CONFIG := signoff/stimdrv.toml
 
-.PHONY: all setup netlist gds check signoff extract bench test clean
+.PHONY: all setup netlist gds check signoff extract bench review test clean
 
 all: setup netlist gds check signoff
 
@@ -42,6 +42,9 @@ signoff: gds
 
 bench: extract
 	$(PYTHON) benches/stacks/run.py --netlist-dir build/extracted --out build/bench/stacks
+
+review:
+	bash benches/review/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -56,16 +56,16 @@ below. Resistances are in Ω.
 corner   device  schematic  extracted  calc    ratio  ratio
                  sim        sim                sch.   ext.
 =======  ======  =========  =========  ======  =====  =====
-tt       N1      12.75      15.05      12.63   1.010  1.192
-tt       N2      12.98      15.33      12.83   1.011  1.195
-tt       N3      13.21      15.62      13.05   1.013  1.197
-tt       N4      13.47      16.02      13.29   1.014  1.206
-tt       stack   52.42      62.02      51.79   1.012  1.198
-ss_cold  N1      10.77      13.06      12.51   0.861  1.043
-ss_cold  N2      10.93      13.27      12.74   0.858  1.042
-ss_cold  N3      11.10      13.49      12.99   0.855  1.038
-ss_cold  N4      11.29      13.81      13.26   0.851  1.041
-ss_cold  stack   44.09      53.62      51.50   0.856  1.041
+tt       N1      12.75      14.33      12.63   1.010  1.135
+tt       N2      12.98      14.60      12.83   1.011  1.138
+tt       N3      13.21      14.88      13.05   1.013  1.140
+tt       N4      13.47      15.26      13.29   1.014  1.148
+tt       stack   52.42      59.07      51.79   1.012  1.141
+ss_cold  N1      10.77      12.34      12.51   0.861  0.986
+ss_cold  N2      10.93      12.55      12.74   0.858  0.985
+ss_cold  N3      11.10      12.75      12.99   0.855  0.982
+ss_cold  N4      11.29      13.05      13.26   0.851  0.985
+ss_cold  stack   44.09      50.69      51.50   0.856  0.984
 =======  ======  =========  =========  ======  =====  =====
 
 The PMOS stack gives the figures below. Resistances are in Ω.
@@ -74,16 +74,16 @@ The PMOS stack gives the figures below. Resistances are in Ω.
 corner   device  schematic  extracted  calc    ratio  ratio
                  sim        sim                sch.   ext.
 =======  ======  =========  =========  ======  =====  =====
-tt       P1      22.57      24.84      22.15   1.019  1.121
-tt       P2      36.11      38.59      34.63   1.043  1.114
-tt       P3      36.11      38.59      34.63   1.043  1.114
-tt       P4      36.11      38.57      34.63   1.043  1.114
-tt       stack   130.90     140.59     126.05  1.038  1.115
-ss_cold  P1      23.50      25.77      23.26   1.011  1.108
-ss_cold  P2      38.39      40.95      39.66   0.968  1.033
-ss_cold  P3      38.39      40.95      39.66   0.968  1.033
-ss_cold  P4      38.39      40.93      39.66   0.968  1.032
-ss_cold  stack   138.69     148.60     142.23  0.975  1.045
+tt       P1      22.57      24.16      22.15   1.019  1.091
+tt       P2      36.11      37.85      34.63   1.043  1.093
+tt       P3      36.11      37.85      34.63   1.043  1.093
+tt       P4      36.11      37.83      34.63   1.043  1.092
+tt       stack   130.90     137.69     126.05  1.038  1.092
+ss_cold  P1      23.50      25.10      23.26   1.011  1.079
+ss_cold  P2      38.39      40.18      39.66   0.968  1.013
+ss_cold  P3      38.39      40.18      39.66   0.968  1.013
+ss_cold  P4      38.39      40.16      39.66   0.968  1.013
+ss_cold  stack   138.69     145.63     142.23  0.975  1.024
 =======  ======  =========  =========  ======  =====  =====
 
 P2 to P4 read alike because each has the same gate-source voltage and carries
@@ -100,7 +100,7 @@ each gate voltage along the universal mobility curve and to the corner
 temperature as T^-1.5 with the threshold rising 1 mV/K on cooling. It then
 solves the triode equation for each device in turn from the supply end with
 the design sizes (200 µm by 0.6 µm NMOS, 400 µm by 0.5 µm PMOS), no body
-effect and no wiring, which is why the extracted ratios sit 0.06 to 0.19
+effect and no wiring, which is why the extracted ratios sit 0.045 to 0.134
 above the schematic ones.
 
 The runner fails when the simulated and calculated resistance of any device or
@@ -121,18 +121,18 @@ calculation. Its figures are given below in Ω.
 device   tt          tt          ss_cold     ss_cold
          schematic   extracted   schematic   extracted
 =======  ==========  ==========  ==========  ==========
-P1       22.57       24.84       23.50       25.77
-P2       39.59       42.57       43.27       46.57
-P3       48.94       53.62       61.04       69.34
-P4       80.89       110.4       1688        2087
-stack    192.0       231.4       1816        2229
+P1       22.57       24.16       23.50       25.10
+P2       39.59       41.67       43.27       45.56
+P3       48.94       52.17       61.04       66.58
+P4       80.89       98.16       1688        2029
+stack    192.0       216.2       1816        2166
 =======  ==========  ==========  ==========  ==========
 
 P4 is left with a source-gate voltage of 1.1 V to 1.2 V and saturates at
 ss_cold on both netlists. At tt on the extracted netlist it sits near the edge
 of saturation, where 1 % more current through the stack raises its drop from
-0.33 V to 0.37 V. At ss_cold on the extracted netlist EL falls to 5.3 V and P4
-carries 6.3 V from source to drain. Gate levels fixed near VCC minus 1.5 V are
+0.29 V to 0.32 V. At ss_cold on the extracted netlist EL falls to 5.5 V and P4
+carries 6.1 V from source to drain. Gate levels fixed near VCC minus 1.5 V are
 therefore not enough, and ``adapt`` must hold each middle gate 1.5 V below its
 own source while the stack conducts.
 
@@ -147,14 +147,14 @@ compared with it below.
 =================================  ========  ===========  ========
 stack                              tt        ss_cold      budget
 =================================  ========  ===========  ========
-``stack_n4``                       0.186 V   0.161 V      0.8 V
-``stack_p4``, tracking gates       0.422 V   0.446 V      0.8 V
-``stack_p4``, gates at 10.5 V      0.694 V   6.69 V       0.8 V
+``stack_n4``                       0.177 V   0.152 V      0.8 V
+``stack_p4``, tracking gates       0.413 V   0.437 V      0.8 V
+``stack_p4``, gates at 10.5 V      0.649 V   6.50 V       0.8 V
 =================================  ========  ===========  ========
 
 Both stacks meet the budget with their gates at the conducting levels of the
 design. When its middle gates do not track their sources (Section 1.4), the
-PMOS stack stays inside the budget at tt with only about 0.1 V to spare and
+PMOS stack stays inside the budget at tt with only about 0.15 V to spare and
 exceeds it by more than 5 V at ss_cold.
 
 3 CPU Time of One Period
@@ -180,69 +180,60 @@ The figures of five repeated runs on each netlist are listed below.
 =======================================  =================  =================
 figure                                   schematic          extracted
 =======================================  =================  =================
-ngspice ``rusage totalcputime``          0.19 s to 0.21 s   2.30 s to 3.41 s
-ngspice total analysis time              0.11 s to 0.12 s   2.06 s to 3.11 s
-CPU time of the ngspice process          0.20 s to 0.22 s   2.31 s to 3.42 s
-accepted time points                     955                923
-largest step across a G1 edge            0.266 ns           0.259 ns
+ngspice ``rusage totalcputime``          0.12 s to 0.21 s   1.46 s to 2.75 s
+ngspice total analysis time              0.06 s to 0.12 s   1.25 s to 2.45 s
+CPU time of the ngspice process          0.12 s to 0.22 s   1.47 s to 2.76 s
+accepted time points                     955                922
+largest step across a G1 edge            0.266 ns           0.258 ns
 mean current of each conducting phase    3.000 mA           3.000 mA
 =======================================  =================  =================
 
 This ngspice build is compiled with OpenMP, so ``rusage totalcputime`` prints
 its figure as "Total elapsed time". The runner also takes the user and system
 time of the ngspice process from the operating system, and with one thread the
-two agree. About 0.1 s of each run is spent reading the model library. The
-extracted ``stack_n4`` holds 629 wiring resistors and 76 capacitors, and the
-``rusage totalcputime`` per time point grows eleven to eighteen times over the
-schematic. A second set of five runs on the extracted netlist, started a
-minute after the first, read 2.46 s to 3.60 s of ``rusage totalcputime``, so
-a spread of this size is to be expected from one run to the next.
+two agree. Of each run, 0.06 s to 0.09 s on the schematic netlist and 0.18 s
+to 0.31 s on the extracted netlist fall outside the transient analysis. The
+extracted ``stack_n4`` holds 593 wiring resistors and 76 capacitors, and the
+``rusage totalcputime`` per time point is 7 to 24 times that of the
+schematic. The CPU time of a run varies by up to a factor of 1.9 from one run
+to the next on either netlist, while the time points stay the same.
 
 The Monte Carlo budget of the design document (Section 4.5) allows about 15 s
 of CPU time per sample for one transient covering the cathodic and anodic
 phases of codes 1 to 6 and a discharge-only run, about 1 ms of simulated time
-or two periods. At the extracted rate above, one NMOS stack alone takes 4.6 s
-to 6.8 s of that. The driver holds two NMOS and two PMOS stacks (the extracted
+or two periods. At the extracted rate above, one NMOS stack alone takes 2.9 s
+to 5.5 s of that. The driver holds two NMOS and two PMOS stacks (the extracted
 PMOS stack is the larger netlist) besides the DAC, ``adapt`` and the shifters.
-Four stacks at this rate would take 18 s to 27 s on netlists extracted with
-full wiring resistance, which is more than the 15 s per sample. The budget is
-to be redone from the extracted netlist of ``stimdrv``.
+Four stacks at this rate would take 12 s to 22 s on netlists extracted with
+full wiring resistance. That is more than the 15 s per sample at the upper end
+and leaves at most 3 s for the rest of the driver at the lower end. The budget
+is to be redone from the extracted netlist of ``stimdrv``.
 
 4 Runs
 ======
 
-The figures in this document were produced on 2026-12-20 between 17:27 and
-17:30 UTC from the project root with PDK_ROOT set, on the build of commit
-1aef76a. The layouts and netlists were rebuilt and extracted first, so the
-extracted netlists were those that ``signoff extract`` had written into
-``build/extracted`` and the schematic netlists those that
-``xschem/netlist.sh`` had written into ``build/netlist``. The commands are
-given below in the order they were run.
+The figures in this document were produced on 2026-12-20 between 17:31 and
+17:32 UTC from the project root with PDK_ROOT set, on the build of commit
+f88efa6. The commands are given below in the order they were run.
 
 .. code-block:: sh
 
    make gds
    make extract
-   python3 benches/stacks/run.py --out /tmp/benchE/extracted
-   python3 benches/stacks/run.py --netlist-dir build/netlist --out /tmp/benchE/schematic
-   for i in 1 2 3 4 5; do python3 benches/stacks/run.py --benches period --out /tmp/benchE/period_ext_$i; done
-   for i in 1 2 3 4 5; do python3 benches/stacks/run.py --netlist-dir build/netlist --benches period --out /tmp/benchE/period_sch_$i; done
-   for i in 1 2 3 4 5; do python3 benches/stacks/run.py --netlist-dir build/netlist --benches period --out /tmp/benchE/quiet_sch_$i; done
-   for i in 1 2 3 4 5; do python3 benches/stacks/run.py --benches period --out /tmp/benchE/quiet_ext_$i; done
+   python3 benches/stacks/run.py --out build/bench/stacks
+   python3 benches/stacks/run.py --netlist-dir build/netlist --out build/bench/stacks-schematic
+   for i in 1 2 3 4 5; do python3 benches/stacks/run.py --benches period --out build/bench/period-$i; done
+   for i in 1 2 3 4 5; do python3 benches/stacks/run.py --netlist-dir build/netlist --benches period --out build/bench/period-schematic-$i; done
 
-Every run exited with 0. The two full runs took 6.5 s and 0.7 s of wall time
+Every run exited with 0. The two full runs took 6.0 s and 0.7 s of wall time
 with ngspice-45 and one thread per run, on an 8-core AMD EPYC machine shared
-with other jobs. The one-minute load average read 0.4 to 0.8 before each run.
-A sign-off run of another job started during the first set of schematic
-period runs, so the schematic column of Section 3 is taken from the second
-set. The extracted column is taken from the first set of extracted period
-runs, and the second set is the one quoted after the table. Each run writes
-every corner's deck, netlists, copy of the kit's ``.spiceinit`` and log into
-its own run folder.
+with other jobs. The one-minute load average read 0.35 to 0.57 before each
+run. Each run writes every corner's deck, netlists, copy of the kit's
+``.spiceinit`` and log into its own run folder.
 
-The 1 % figure of Section 1.4 comes from a copy of the tt deck of the first
-extracted run in which ``Ielf`` is stepped from 3 mA to 3.03 mA between two
-operating points.
+The 1 % figure of Section 1.4 comes from a copy of the run folder
+``build/bench/stacks/tt/ron`` in which ``Ielf`` of ``ron.cir`` is raised from
+3 mA to 3.03 mA.
 
 The runner takes the options below.
 

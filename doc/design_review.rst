@@ -7,10 +7,10 @@
 Design Review Findings
 =======================
 
-The plan of the stimulus driver (genstack: Stacked High-Voltage Stimulus
+The design of the stimulus driver (genstack: Stacked High-Voltage Stimulus
 Driver on IHP SG13G2) carries the fixes of twelve faults found before design
 work started (R1 to R12, Design Review of the Stimulus Driver Plan). A second
-reading of the plan raised five more cases (S1 to S5). Each finding keeps its
+reading of the design raised five more cases (S1 to S5). Each finding keeps its
 fix and the test or run that must cover it. A finding is open until that test
 or run exists and passes.
 
@@ -163,7 +163,7 @@ state.
        the 60 minutes, with the CPU time per period measured in the first
        build step.
      - CPU time figures of Stack Bench Figures, Section 3 (first input:
-       2.30 s to 3.41 s per period through the extracted ``stack_n4``), CI
+       1.46 s to 2.75 s per period through the extracted ``stack_n4``), CI
        time of each landing, Monte Carlo bench
      - ``stimdrv:spec:stress_mismatch``, ``stimdrv:spec:mismatch_yield``
      - open
@@ -181,7 +181,9 @@ state.
 
 R11 stays open until the Monte Carlo bench exists and its CPU time is known.
 The stack bench gives only the rate of one NMOS stack, and four stacks at that
-rate would already take 18 s to 27 s, more than the 15 s allowed per sample.
+rate would already take 12 s to 22 s against the 15 s allowed per sample.
+That leaves at most 3 s for the rest of the driver and overruns the budget at
+the upper end.
 
 2 Second Design Review
 ======================
@@ -307,14 +309,14 @@ Voltages are drain to source of each device in V.
 ==========  ==================  ====================  =====  =====  =====  =====
 variant     taps                gates of P2 to P4     P1     P2     P3     P4
 ==========  ==================  ====================  =====  =====  =====  =====
-plan        3.3, 6.6, 9.9 V     0.935 V below taps    3.156  3.212  3.223  2.410
+design      3.3, 6.6, 9.9 V     0.935 V below taps    3.156  3.212  3.223  2.410
 before      3.3, 6.6, 9.9 V     at the taps           3.162  2.450  3.148  3.240
 equal       3.0, 6.0, 9.0 V     0.935 V below taps    3.840  3.000  2.994  2.166
 direct      3.0, 6.0, 9.0 V     at the taps           3.000  3.000  3.000  3.000
 ==========  ==================  ====================  =====  =====  =====  =====
 
 The off stack carries about 100 pA, and its nodes settle where the leakage of
-the four devices agrees, not one threshold beyond their gates. In the plan
+the four devices agrees, not one threshold beyond their gates. In the design
 case the node under P1 rests 0.12 V below the gate of P2 instead of 0.64 V
 above it. The middle devices keep 3.21 V and 3.22 V, which leaves 0.08 V for
 the 0.3 V of allowances of the device-stress budget, and P1 takes 3.16 V as

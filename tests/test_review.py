@@ -67,3 +67,12 @@ def test_inverter_gate_drain_stays_at_its_rail(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
     gate_drain = [float(value) for key, value in figures.items() if "gd" in key]
     assert gate_drain and all(abs(value - 3.3) < 0.002 or abs(value - 3.0) < 0.002 for value in gate_drain), figures
+
+
+def test_equal_devices_split_the_supply_equally(tmp_path):
+    """Four matched devices with their gates at equal taps each take a quarter of 12 V."""
+    result = run(tmp_path, ROOT / "benches/review/s3_stack_taps.sp")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.split("\n") if " = " in line)
+    direct = [float(figures[f"s3_direct_p{n}_vds"]) for n in range(1, 5)]
+    assert all(abs(value - 3.0) < 0.002 for value in direct), direct

@@ -51,7 +51,7 @@ xp4    el  gate4  n3   n3   sg13_hv_pmos w=400u l=0.5u
 * ============================================================================
 * Runs
 * ============================================================================
-* plan       taps 3.3 V apart, gates one threshold plus 0.3 V inside the taps
+* design     taps 3.3 V apart, gates one threshold plus 0.3 V inside the taps
 * before     taps 3.3 V apart, gates at the taps
 * equal      taps at 0.25, 0.5 and 0.75 of VCC with the same gate offset
 * direct     taps at 0.25, 0.5 and 0.75 of VCC, gates at the taps
@@ -68,12 +68,12 @@ let p4_vds = v(n3) - v(el)
 let p2_vsg = v(n1) - v(gate2)
 let leak_pa = 1e12 * i(vel)
 echo "s3_threshold = $&threshold"
-echo "s3_plan_leak_pa = $&leak_pa"
-echo "s3_plan_p2_vsg = $&p2_vsg"
-echo "s3_plan_p1_vds = $&p1_vds"
-echo "s3_plan_p2_vds = $&p2_vds"
-echo "s3_plan_p3_vds = $&p3_vds"
-echo "s3_plan_p4_vds = $&p4_vds"
+echo "s3_design_leak_pa = $&leak_pa"
+echo "s3_design_p2_vsg = $&p2_vsg"
+echo "s3_design_p1_vds = $&p1_vds"
+echo "s3_design_p2_vds = $&p2_vds"
+echo "s3_design_p3_vds = $&p3_vds"
+echo "s3_design_p4_vds = $&p4_vds"
 
 alterparam offset = 0
 alterparam margin = 0

@@ -22,7 +22,7 @@ cload  out  0   3f
 * ============================================================================
 * Runs
 * ============================================================================
-* The plan's rail at exactly 3.3 V, then the internal 3.0 V rail of the fix.
+* The design's rail at exactly 3.3 V, then the internal 3.0 V rail of the fix.
 
 .control
 set num_threads = 1
@@ -33,11 +33,11 @@ let nmos_vgd = vecmax(abs(v(in) - v(out)))
 let pmos_vds = vecmax(abs(v(rail) - v(out)))
 let pmos_vgd = vecmax(abs(v(in) - v(out)))
 let worst    = max(max(nmos_vds, pmos_vds), max(nmos_vgd, v(rail)[0]))
-echo "s4_plan_nmos_vds = $&nmos_vds"
-echo "s4_plan_nmos_vgd = $&nmos_vgd"
-echo "s4_plan_pmos_vds = $&pmos_vds"
-echo "s4_plan_pmos_vgd = $&pmos_vgd"
-echo "s4_plan_worst = $&worst"
+echo "s4_design_nmos_vds = $&nmos_vds"
+echo "s4_design_nmos_vgd = $&nmos_vgd"
+echo "s4_design_pmos_vds = $&pmos_vds"
+echo "s4_design_pmos_vgd = $&pmos_vgd"
+echo "s4_design_worst = $&worst"
 
 alterparam rail = 3.0
 reset

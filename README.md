@@ -63,5 +63,16 @@ The table lists the cells built so far.
 | `check`   | the guard-ring closure check on every cell                          |
 | `extract` | `signoff extract` of every cell into `build/extracted/`             |
 | `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
+| `review`  | the stand-in decks of the design review (ngspice, tt)               |
 | `signoff` | `signoff run signoff/stimdrv.toml`                                  |
 | `test`    | pytest                                                              |
+
+## 5 Documents
+
+The documents in `doc/` are listed below.
+
+| document             | contents                                                    |
+|----------------------|-------------------------------------------------------------|
+| `cells.rst`          | construction, ports, areas and current density of the cells |
+| `benches.rst`        | stack on-resistance, headroom and CPU time per period       |
+| `design_review.rst`  | every review finding with its fix, coverage and state       |
