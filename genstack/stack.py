@@ -92,7 +92,7 @@ def draw(instances, plan, substrate, well=None, guards=()):
         keep_out += grow(one.well, tech.NW_F).moved(dx, 0)
         if not one.buried.empty():
             keep_out += grow(one.buried, tech.NBL_F).moved(dx, 0)
-    keep_out = db.Box(*(tech.snap_up(abs(v)) * (1 if v >= 0 else -1) for v in (keep_out.left, keep_out.bottom, keep_out.right, keep_out.top)))
+    keep_out = db.Box(tech.snap_down(keep_out.left), tech.snap_down(keep_out.bottom), tech.snap_up(keep_out.right), tech.snap_up(keep_out.top))
     names = [one.name for one in placed]
     ring, outside = guard_ring(art, "guard", substrate, keep_out, names)
     tie_pins = [(substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + 2000, ring.bottom + 340))]
@@ -103,11 +103,13 @@ def draw(instances, plan, substrate, well=None, guards=()):
     edge = grow(ring, PIN_LENGTH)
 
     # links between neighbours
-    for (lower, dx_lower), (upper, dx_upper), instance in zip(zip(placed, frames), list(zip(placed, frames))[1:], instances):
-        left = lower.drain.moved(dx_lower, 0)
-        right = upper.source.moved(dx_upper, 0)
-        link = db.Box(left.right - 100, left.bottom, right.left + 100, left.top)
-        pin(art, instance.d, tech.METAL2, link)
+    for index in range(1, len(placed)):
+        left = placed[index - 1].drain.moved(frames[index - 1], 0)
+        right = placed[index].source.moved(frames[index], 0)
+        bottom, top = max(left.bottom, right.bottom), min(left.top, right.top)
+        if top - bottom < tech.MN_A:
+            raise StackError(f"{instances[index - 1].name} and {instances[index].name} have exits at different heights")
+        pin(art, instances[index - 1].d, tech.METAL2, db.Box(left.right - 100, bottom, right.left + 100, top))
 
     # ports at the edge
     first, last = placed[0].source.moved(frames[0], 0), placed[-1].drain.moved(frames[-1], 0)

@@ -88,6 +88,13 @@ def test_broken_chain_fails():
         stack.draw(parts, stack.SupplyPlan([3.0, 6.0]), "GND")
 
 
+def test_neighbours_with_exits_apart_fail():
+    parts = [device("N1", "sg13_hv_nmos", "a", "G1", "SNK", "SNK", w=40.0, fingers=2),
+             device("N2", "sg13_hv_nmos", "EL", "G2", "a", "a", w=4.0, fingers=2)]
+    with pytest.raises(stack.StackError, match="exits at different heights"):
+        stack.draw(parts, stack.SupplyPlan([3.0, 6.0]), "GND")
+
+
 def test_bulk_off_source_fails():
     with pytest.raises(stack.StackError, match="must be tied to its source"):
         stack.draw([device("N1", "sg13_hv_nmos", "D", "G", "S", "GND")], stack.SupplyPlan([3.0]), "GND")
