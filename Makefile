@@ -21,8 +21,14 @@ setup:
 # Views
 # ============================================================================
 
-netlist:
-	bash xschem/netlist.sh $(CELLS)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+# Netlists are remade only when their schematic changes. gds always redraws,
+# because a patched generator must take effect in a fault's copy.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	bash xschem/netlist.sh $*
 
 gds: netlist
 	$(PYTHON) -m genstack build $(CELLS)

@@ -9,7 +9,7 @@ import klayout.db as db
 from . import tech
 from .devices import MODELS, mos
 from .route import Art, pin
-from .wells import HIGH_WELL, grow, guard_ring, place_device
+from .wells import HIGH_WELL, TIE, grow, guard_ring, place_device
 
 WELL_OF = {"sg13_hv_nmos": "tub", "sg13_hv_pmos": "nwell"}
 PIN_LENGTH = 1000
@@ -95,10 +95,10 @@ def draw(instances, plan, substrate, well=None, guards=()):
     keep_out = db.Box(tech.snap_down(keep_out.left), tech.snap_down(keep_out.bottom), tech.snap_up(keep_out.right), tech.snap_up(keep_out.top))
     names = [one.name for one in placed]
     ring, outside = guard_ring(art, "guard", substrate, keep_out, names)
-    tie_pins = [(substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + 2000, ring.bottom + 340))]
+    tie_pins = [(substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + PIN_LENGTH * 2, ring.bottom + TIE))]
     for index, net in enumerate(guards):
         tap, outside = guard_ring(art, f"guard{index + 2}", net, outside, names, "ntap", tech.NW_F)
-        tie_pins.append((net, tech.METAL1, db.Box(tap.left, tap.bottom, tap.left + 2000, tap.bottom + 340)))
+        tie_pins.append((net, tech.METAL1, db.Box(tap.left, tap.bottom, tap.left + PIN_LENGTH * 2, tap.bottom + TIE)))
     ring = outside
     edge = grow(ring, PIN_LENGTH)
 

@@ -136,7 +136,8 @@ def place_device(name, mos, kind, source, drain, high=False):
         vias1(art, db.Box(mos.source_bar.left, inner_outer.bottom, mos.source_bar.right, mos.source_bar.top), tech.V1_C1, tech.V1_C)
 
     # drain plate and exit; a tub's NWell ring takes the drain
-    plate = db.Box(mos.drain_strips[0].left, plate_span(mos)[0], mos.drain_strips[-1].right, plate_span(mos)[1])
+    plate_bottom, plate_top = plate_span(mos)
+    plate = db.Box(mos.drain_strips[0].left, plate_bottom, mos.drain_strips[-1].right, plate_top)
     art.add(tech.METAL2, plate)
     for column in mos.drain_strips:
         vias1(art, db.Box(column.left, plate.bottom, column.right, plate.top), tech.V1_C, tech.V1_C1)
