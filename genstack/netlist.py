@@ -5,16 +5,18 @@
 """Ports and MOS instances of one subcircuit in an xschem SPICE netlist.
 
 Only the requested subcircuit is read in full. Every line of it must be a MOS
-instance of a kit model, and W and L are returned in micrometres. Lines of
-other subcircuits are checked for structure only, so a hierarchical netlist
-can be read one cell at a time.
+instance of a kit model inside the kit's size ranges, and W and L are returned
+in micrometres. Lines of other subcircuits are checked for structure only, so a
+hierarchical netlist can be read one cell at a time.
 """
 
-import math
+import codecs
 import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
+from decimal import MAX_EMAX, MIN_EMIN, Decimal, localcontext
 from pathlib import Path
+
+from genstack.tech import MOS_SIZES
 
 KIT_MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -32,6 +34,16 @@ SCALE = {
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
 IGNORED_COMMANDS = (".include", ".inc", ".lib")
 MOS_PARAMETERS = ("w", "l", "ng", "m")
+SUBCKT_PARAMS = re.compile(r"(?<![\w.])params\s*:", re.IGNORECASE)
+
+# UTF-32 LE comes before UTF-16 LE, whose mark it starts with
+BYTE_ORDER_MARKS = (
+    (codecs.BOM_UTF8,     "UTF-8"),
+    (codecs.BOM_UTF32_LE, "UTF-32"),
+    (codecs.BOM_UTF32_BE, "UTF-32"),
+    (codecs.BOM_UTF16_LE, "UTF-16"),
+    (codecs.BOM_UTF16_BE, "UTF-16"),
+)
 
 
 class NetlistError(Exception):
@@ -90,10 +102,21 @@ def parse_number(text):
     if match is None:
         raise ValueError(f"cannot read number {text}")
     try:
-        value = Decimal(match.group(1))
-    except InvalidOperation:
+        return Decimal(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+    except ArithmeticError:
         raise ValueError(f"cannot read number {text}") from None
-    return value * SCALE[(match.group(2) or "").lower()]
+
+
+def show(value, divisor=1):
+    """Short text of value / divisor for Decimals of any size, to ten digits."""
+    with localcontext() as context:
+        context.prec = 10
+        context.Emax = MAX_EMAX
+        context.Emin = MIN_EMIN
+        value = (value / divisor).normalize()
+        if -10 < value.adjusted() < 10:
+            return format(value, "f")
+        return format(value, "e")
 
 
 # ============================================================================
@@ -184,9 +207,8 @@ def parse_instance(path, number, tokens):
             raise NetlistError(path, number, f"{key} of {name} must be a whole number of 1 or more")
         counts[key] = int(value)
 
+    check_size(path, number, name, model.lower(), values["w"], values["l"], counts["ng"])
     width, length = (float(values[key] * 1000000) for key in ("w", "l"))
-    if not (math.isfinite(width) and math.isfinite(length)):
-        raise NetlistError(path, number, f"w or l of {name} out of range")
 
     d, g, s, b = nets
     return Instance(
@@ -201,18 +223,64 @@ def parse_instance(path, number, tokens):
     )
 
 
+def check_size(path, number, name, model, width, length, fingers):
+    """Hold w per finger, l and ng to the kit's ranges (w and l in metres)."""
+    size = MOS_SIZES[model]
+    nanometre = Decimal("1e-9")
+    micrometre = Decimal("1e-6")
+
+    if fingers > size["max_fingers"]:
+        raise NetlistError(
+            path, number,
+            f"ng of {name} is {show(Decimal(fingers))}, out of range 1 to {size['max_fingers']} for {model}",
+        )
+
+    low, high = (size[key] * nanometre for key in ("min_width", "max_width"))
+    if not low * fingers <= width <= high * fingers:
+        raise NetlistError(
+            path, number,
+            f"w/ng of {name} is {show(width, micrometre * fingers)} um, out of range "
+            f"{show(low, micrometre)} to {show(high, micrometre)} um per finger for {model}",
+        )
+
+    low, high = (size[key] * nanometre for key in ("min_length", "max_length"))
+    if not low <= length <= high:
+        raise NetlistError(
+            path, number,
+            f"l of {name} is {show(length, micrometre)} um, out of range "
+            f"{show(low, micrometre)} to {show(high, micrometre)} um for {model}",
+        )
+
+
 # ============================================================================
 # Reader
 # ============================================================================
+
+def decode(path, data):
+    """Text of a netlist file, refusing any byte-order mark by name."""
+    for mark, encoding in BYTE_ORDER_MARKS:
+        if data.startswith(mark):
+            bytes_text = mark.hex(" ").upper()
+            raise NetlistError(path, 1, f"file starts with a {encoding} byte-order mark ({bytes_text})")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise NetlistError(path, None, f"cannot read file ({error})") from None
+
+    for number, line in enumerate(text.splitlines(), 1):
+        if "\ufeff" in line:
+            raise NetlistError(path, number, "byte-order mark (U+FEFF) inside the file")
+    return text
+
 
 def read_subckt(path, cell):
     """Read subcircuit `cell` from the SPICE netlist at `path`."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or str(error)
-        raise NetlistError(path, None, f"cannot read file ({reason})") from None
+        data = path.read_bytes()
+    except OSError as error:
+        raise NetlistError(path, None, f"cannot read file ({error.strerror or error})") from None
+    text = decode(path, data)
 
     if not text.strip():
         raise NetlistError(path, None, "file is empty")
@@ -236,6 +304,9 @@ def read_subckt(path, cell):
             if len(tokens) < 2:
                 raise NetlistError(path, number, ".subckt without a name")
             name, ports = tokens[1], tokens[2:]
+            params = SUBCKT_PARAMS.search(" ".join(ports))
+            if params:
+                raise NetlistError(path, number, f"'{params.group(0)}' on .subckt {name} is not supported")
             if any("=" in port for port in ports):
                 raise NetlistError(path, number, f"parameters on .subckt {name} are not supported")
             if len(set(port.lower() for port in ports)) != len(ports):

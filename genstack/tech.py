@@ -128,6 +128,52 @@ LU_B   = 20000
 LU_D1  = 6000
 
 
+# ============================================================================
+# MOS sizes (nm, width per finger)
+# ============================================================================
+
+# The kit's PyCells divide w by ng before they apply the width limits, so the
+# width bounds hold for one finger, not for the whole device.
+SG13_HV_NMOS = {
+    "min_width":   300,      # nmosHV_minW
+    "max_width":   10000,    # nmosHV_maxW
+    "min_length":  450,      # nmosHV_minL
+    "max_length":  10000,    # nmosHV_maxL
+    "max_fingers": 100,      # nmosHV_maxNG
+}
+
+SG13_HV_PMOS = {
+    "min_width":   300,      # pmosHV_minW
+    "max_width":   10000,    # pmosHV_maxW
+    "min_length":  400,      # pmosHV_minL
+    "max_length":  10000,    # pmosHV_maxL
+    "max_fingers": 100,      # pmosHV_maxNG
+}
+
+SG13_LV_NMOS = {
+    "min_width":   150,      # nmos_minW
+    "max_width":   10000,    # nmos_maxW
+    "min_length":  130,      # nmos_minL
+    "max_length":  10000,    # nmos_maxL
+    "max_fingers": 100,      # nmos_maxNG
+}
+
+SG13_LV_PMOS = {
+    "min_width":   150,      # pmos_minW
+    "max_width":   10000,    # pmos_maxW
+    "min_length":  130,      # pmos_minL
+    "max_length":  10000,    # pmos_maxL
+    "max_fingers": 100,      # pmos_maxNG
+}
+
+MOS_SIZES = {
+    "sg13_hv_nmos": SG13_HV_NMOS,
+    "sg13_hv_pmos": SG13_HV_PMOS,
+    "sg13_lv_nmos": SG13_LV_NMOS,
+    "sg13_lv_pmos": SG13_LV_PMOS,
+}
+
+
 def snap(value):
     """Round a length in nm to the 5 nm grid."""
     return int(round(value / GRID)) * GRID

@@ -117,7 +117,7 @@ def test_good_netlist():
 
 
 def test_continuation_lines():
-    stack = read_subckt(CASES / "continuation.spice", "STACK_P4")
+    stack = read_subckt(CASES / "continuation_one_finger.spice", "STACK_P4")
     assert stack.name == "stack_p4"
     assert stack.ports == SCHEMATICS["stack_p4"][0]
 
@@ -126,13 +126,22 @@ def test_continuation_lines():
         "P1":  ("sg13_hv_pmos", 400.0, 0.5, 40, 1, ("p12", "G1", "VCC", "VCC"), 6),
         "P2":  ("sg13_hv_pmos", 400.0, 0.5, 40, 1, ("p23", "G2", "p12", "p12"), 7),
         "P3":  ("sg13_hv_pmos", 400.0, 0.5, 40, 2, ("p34", "G3", "p23", "p23"), 11),
-        "MP4": ("sg13_hv_pmos", 400.0, 0.5, 1, 1, ("EL", "G4", "p34", "p34"), 12),
+        "MP4": ("sg13_hv_pmos", 10.0, 0.5, 1, 1, ("EL", "G4", "p34", "p34"), 12),
     }
 
 
+def test_continuation_lines_past_finger_width():
+    path = CASES / "continuation.spice"
+    with pytest.raises(NetlistError) as caught:
+        read_subckt(path, "stack_p4")
+    assert str(caught.value) == (
+        f"{path}, line 12: w/ng of MP4 is 400 um, out of range 0.3 to 10 um per finger for sg13_hv_pmos"
+    )
+
+
 def test_smallest_values_pass(tmp_path):
-    instance = read_subckt(one_mos(tmp_path, "w=1f l=1f ng=1 m=1"), "nmos_tub").instances[0]
-    assert (instance.w, instance.l, instance.fingers, instance.m) == (1e-9, 1e-9, 1, 1)
+    instance = read_subckt(one_mos(tmp_path, "w=0.3u l=0.45u ng=1 m=1"), "nmos_tub").instances[0]
+    assert (instance.w, instance.l, instance.fingers, instance.m) == (0.3, 0.45, 1, 1)
 
 
 def test_x_prefix_stripped_once(tmp_path):
@@ -156,6 +165,9 @@ def test_x_prefix_stripped_once(tmp_path):
     ("expression.spice", 3, "2*5u"),
     ("orphan_continuation.spice", 2, "continuation"),
     ("three_nets.spice", 2, "3 nets"),
+    ("metres.spice", 3, "w/ng of M1 is 5000000 um, out of range 0.3 to 10 um per finger for sg13_hv_nmos"),
+    ("params_port.spice", 1, "'params:' on .subckt nmos_tub is not supported"),
+    ("bom.spice", 1, "file starts with a UTF-8 byte-order mark (EF BB BF)"),
 ])
 def test_failure_cases(case, line, words):
     path = CASES / case
@@ -166,6 +178,10 @@ def test_failure_cases(case, line, words):
     assert f"line {line}:" in message
     assert words in message
     assert caught.value.line == line
+
+
+def test_bom_case_starts_with_the_mark():
+    assert (CASES / "bom.spice").read_bytes()[:4] == b"\xef\xbb\xbf."
 
 
 def test_missing_file(tmp_path):
@@ -197,6 +213,14 @@ def test_values_past_limits(tmp_path, parameters, words):
     assert caught.value.line == 2
 
 
+def test_garbled_bytes(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_bytes(b".subckt nmos_tub D G S GND\n\xff\xfe\x00\n.ends\n")
+    with pytest.raises(NetlistError, match="cannot read file") as caught:
+        read_subckt(path, "nmos_tub")
+    assert str(path) in str(caught.value)
+
+
 @pytest.mark.parametrize("nets", ["D G S", "D G S S S"])
 def test_net_count(tmp_path, nets):
     with pytest.raises(NetlistError, match="nets"):
@@ -209,6 +233,13 @@ def test_net_count(tmp_path, nets):
     (".subckt nmos_tub D\n.ends other\n", 2, "does not close"),
     (".subckt nmos_tub D D\n.ends\n", 1, "repeated port"),
     (".subckt nmos_tub D w=1u\n.ends\n", 1, "parameters"),
+    (".subckt nmos_tub D params:\n.ends\n", 1, "'params:' on .subckt nmos_tub"),
+    (".subckt nmos_tub D PARAMS:\n.ends\n", 1, "'PARAMS:' on .subckt nmos_tub"),
+    (".subckt nmos_tub D params: w=1u l=2u\n.ends\n", 1, "'params:' on .subckt nmos_tub"),
+    (".subckt nmos_tub D Params:w=1u\n.ends\n", 1, "'Params:' on .subckt nmos_tub"),
+    (".subckt nmos_tub D params : w=1u\n.ends\n", 1, "'params :' on .subckt nmos_tub"),
+    (".subckt nmos_tub D G\n+ S GND params: w=1u\n.ends\n", 1, "'params:' on .subckt nmos_tub"),
+    (".subckt other A params:\n.ends\n.subckt nmos_tub D\n.ends\n", 1, "'params:' on .subckt other"),
     (".subckt nmos_tub D\n.ends\n.subckt nmos_tub D\n.ends\n", 3, "twice"),
     ("XM1 D G S S sg13_hv_nmos w=1u l=1u\n", 1, "outside"),
     (".subckt nmos_tub D\nXM1 D D D D sg13_hv_nmos w=1u l=1u\nXM1 D D D D sg13_hv_nmos w=1u l=1u\n.ends\n",
@@ -238,6 +269,182 @@ def test_other_cells_checked_for_structure_only(tmp_path):
     assert read_subckt(write(tmp_path, text), "nmos_tub").instances[0].fingers == 2
     with pytest.raises(NetlistError, match="unsupported instance"):
         read_subckt(write(tmp_path, text), "top")
+
+
+# ============================================================================
+# Kit size ranges
+# ============================================================================
+
+def instance_line(cell):
+    lines = (CASES / "sizes.spice").read_text().splitlines()
+    return lines.index(f".subckt {cell} D G S B") + 2
+
+
+# cell: expected message
+SIZES_PAST = {
+    "hv_nmos_min_w_past":  "w/ng of M1 is 0.299 um, out of range 0.3 to 10 um per finger for sg13_hv_nmos",
+    "hv_nmos_max_w_past":  "w/ng of M1 is 10.001 um, out of range 0.3 to 10 um per finger for sg13_hv_nmos",
+    "hv_nmos_min_l_past":  "l of M1 is 0.449 um, out of range 0.45 to 10 um for sg13_hv_nmos",
+    "hv_nmos_max_l_past":  "l of M1 is 10.001 um, out of range 0.45 to 10 um for sg13_hv_nmos",
+    "hv_nmos_max_ng_past": "ng of M1 is 101, out of range 1 to 100 for sg13_hv_nmos",
+    "hv_pmos_min_w_past":  "w/ng of M1 is 0.299 um, out of range 0.3 to 10 um per finger for sg13_hv_pmos",
+    "hv_pmos_max_w_past":  "w/ng of M1 is 10.001 um, out of range 0.3 to 10 um per finger for sg13_hv_pmos",
+    "hv_pmos_min_l_past":  "l of M1 is 0.399 um, out of range 0.4 to 10 um for sg13_hv_pmos",
+    "hv_pmos_max_l_past":  "l of M1 is 10.001 um, out of range 0.4 to 10 um for sg13_hv_pmos",
+    "hv_pmos_max_ng_past": "ng of M1 is 101, out of range 1 to 100 for sg13_hv_pmos",
+    "lv_nmos_min_w_past":  "w/ng of M1 is 0.149 um, out of range 0.15 to 10 um per finger for sg13_lv_nmos",
+    "lv_nmos_max_w_past":  "w/ng of M1 is 10.001 um, out of range 0.15 to 10 um per finger for sg13_lv_nmos",
+    "lv_nmos_min_l_past":  "l of M1 is 0.129 um, out of range 0.13 to 10 um for sg13_lv_nmos",
+    "lv_nmos_max_l_past":  "l of M1 is 10.001 um, out of range 0.13 to 10 um for sg13_lv_nmos",
+    "lv_nmos_max_ng_past": "ng of M1 is 101, out of range 1 to 100 for sg13_lv_nmos",
+    "lv_pmos_min_w_past":  "w/ng of M1 is 0.149 um, out of range 0.15 to 10 um per finger for sg13_lv_pmos",
+    "lv_pmos_max_w_past":  "w/ng of M1 is 10.001 um, out of range 0.15 to 10 um per finger for sg13_lv_pmos",
+    "lv_pmos_min_l_past":  "l of M1 is 0.129 um, out of range 0.13 to 10 um for sg13_lv_pmos",
+    "lv_pmos_max_l_past":  "l of M1 is 10.001 um, out of range 0.13 to 10 um for sg13_lv_pmos",
+    "lv_pmos_max_ng_past": "ng of M1 is 101, out of range 1 to 100 for sg13_lv_pmos",
+    "hv_nmos_total_w_past": "w/ng of M1 is 0.25 um, out of range 0.3 to 10 um per finger for sg13_hv_nmos",
+}
+
+# cell: w, l, ng as read
+SIZES_INSIDE = {
+    "hv_nmos_min_w_inside":   (0.6, 1.0, 2),
+    "hv_nmos_max_w_inside":   (20.0, 1.0, 2),
+    "hv_nmos_min_l_inside":   (1.0, 0.45, 1),
+    "hv_nmos_max_l_inside":   (1.0, 10.0, 1),
+    "hv_nmos_max_ng_inside":  (100.0, 1.0, 100),
+    "hv_pmos_min_w_inside":   (0.6, 1.0, 2),
+    "hv_pmos_max_w_inside":   (20.0, 1.0, 2),
+    "hv_pmos_min_l_inside":   (1.0, 0.4, 1),
+    "hv_pmos_max_l_inside":   (1.0, 10.0, 1),
+    "hv_pmos_max_ng_inside":  (100.0, 1.0, 100),
+    "lv_nmos_min_w_inside":   (0.3, 1.0, 2),
+    "lv_nmos_max_w_inside":   (20.0, 1.0, 2),
+    "lv_nmos_min_l_inside":   (1.0, 0.13, 1),
+    "lv_nmos_max_l_inside":   (1.0, 10.0, 1),
+    "lv_nmos_max_ng_inside":  (100.0, 1.0, 100),
+    "lv_pmos_min_w_inside":   (0.3, 1.0, 2),
+    "lv_pmos_max_w_inside":   (20.0, 1.0, 2),
+    "lv_pmos_min_l_inside":   (1.0, 0.13, 1),
+    "lv_pmos_max_l_inside":   (1.0, 10.0, 1),
+    "lv_pmos_max_ng_inside":  (100.0, 1.0, 100),
+    "hv_nmos_total_w_inside": (1000.0, 10.0, 100),
+}
+
+
+@pytest.mark.parametrize("cell, message", SIZES_PAST.items())
+def test_size_past_kit_range(cell, message):
+    path = CASES / "sizes.spice"
+    with pytest.raises(NetlistError) as caught:
+        read_subckt(path, cell)
+    line = instance_line(cell)
+    assert str(caught.value) == f"{path}, line {line}: {message}"
+    assert caught.value.line == line
+
+
+@pytest.mark.parametrize("cell, size", SIZES_INSIDE.items())
+def test_size_inside_kit_range(cell, size):
+    instance = read_subckt(CASES / "sizes.spice", cell).instance("M1")
+    assert (instance.w, instance.l, instance.fingers) == pytest.approx(size, rel=1e-12)
+    assert instance.line == instance_line(cell)
+
+
+def test_every_size_case_is_listed():
+    text = (CASES / "sizes.spice").read_text()
+    cells = {line.split()[1] for line in text.splitlines() if line.startswith(".subckt")}
+    assert cells == set(SIZES_PAST) | set(SIZES_INSIDE)
+
+
+@pytest.mark.parametrize("parameters, words", [
+    ("w=10 l=0.6 ng=2", "w/ng of M1 is 5000000 um"),
+    ("w=10u l=0.6 ng=2", "l of M1 is 600000 um"),
+    ("w=10u l=0.6u ng=1e999", "ng of M1 is 1e[+]999,"),
+    ("w=1e400 l=0.6u", "w/ng of M1 is 1e[+]406 um"),
+    ("w=10u l=1e-400", "l of M1 is 1e-394 um"),
+    ("w=9e999999 l=0.6u", "w/ng of M1 is 9e[+]1000005 um"),
+    ("w=1e999999meg l=0.6u", "cannot read number 1e999999meg"),
+    ("w=10u l=0.6u ng=101 m=1", "ng of M1 is 101"),
+    ("w=10u l=20u ng=200", "ng of M1 is 200"),
+    ("w=1u l=0.6u ng=200", "ng of M1 is 200"),
+    ("w=200u l=0.6u ng=2", "w/ng of M1 is 100 um"),
+    ("w=200u l=20u ng=2", "w/ng of M1 is 100 um"),
+    ("w=10u l=0.6u ng=3", None),
+    ("w=30.001u l=0.6u ng=3", "w/ng of M1 is 10.00033333 um"),
+])
+def test_size_in_metres_or_past_range(tmp_path, parameters, words):
+    path = one_mos(tmp_path, parameters)
+    if words is None:
+        assert read_subckt(path, "nmos_tub").instances[0].fingers == 3
+        return
+    with pytest.raises(NetlistError, match=words) as caught:
+        read_subckt(path, "nmos_tub")
+    assert caught.value.line == 2
+
+
+def test_size_multiplier_not_bounded(tmp_path):
+    instance = read_subckt(one_mos(tmp_path, "w=10u l=0.6u ng=1 m=1000"), "nmos_tub").instances[0]
+    assert instance.m == 1000
+
+
+def test_size_checked_on_requested_cell_only(tmp_path):
+    text = (
+        ".subckt other D G S GND\n"
+        "XM1 D G S S sg13_hv_nmos w=10 l=0.6 ng=2 m=1\n"
+        ".ends\n"
+        ".subckt nmos_tub D G S GND\n"
+        "XM1 D G S S sg13_hv_nmos w=10u l=0.6u ng=2 m=1\n"
+        ".ends\n"
+    )
+    path = write(tmp_path, text)
+    assert read_subckt(path, "nmos_tub").instances[0].w == 10.0
+    with pytest.raises(NetlistError, match="5000000 um") as caught:
+        read_subckt(path, "other")
+    assert caught.value.line == 2
+
+
+# ============================================================================
+# Byte-order marks
+# ============================================================================
+
+GOOD_NMOS = ".subckt nmos_tub D G S GND\nXM1 D G S S sg13_hv_nmos w=10u l=0.6u ng=2 m=1\n.ends\n"
+
+
+@pytest.mark.parametrize("encoding, words", [
+    ("utf-8-sig", "UTF-8 byte-order mark (EF BB BF)"),
+    ("utf-16-le", "UTF-16 byte-order mark (FF FE)"),
+    ("utf-16-be", "UTF-16 byte-order mark (FE FF)"),
+    ("utf-32-le", "UTF-32 byte-order mark (FF FE 00 00)"),
+    ("utf-32-be", "UTF-32 byte-order mark (00 00 FE FF)"),
+])
+def test_byte_order_mark_at_start(tmp_path, encoding, words):
+    path = tmp_path / "case.spice"
+    data = GOOD_NMOS.encode(encoding)
+    if not encoding.endswith("-sig"):
+        data = "\ufeff".encode(encoding) + data
+    path.write_bytes(data)
+    with pytest.raises(NetlistError) as caught:
+        read_subckt(path, "nmos_tub")
+    assert str(caught.value) == f"{path}, line 1: file starts with a {words}"
+    assert caught.value.line == 1
+
+
+@pytest.mark.parametrize("text, line", [
+    ("\n\n\ufeff" + GOOD_NMOS, 3),
+    (GOOD_NMOS + "\ufeff", 4),
+    (GOOD_NMOS.replace("XM1", "\ufeffXM1"), 2),
+    ("* note \ufeff\n" + GOOD_NMOS, 1),
+])
+def test_byte_order_mark_inside(tmp_path, text, line):
+    path = tmp_path / "case.spice"
+    path.write_bytes(text.encode("utf-8"))
+    with pytest.raises(NetlistError) as caught:
+        read_subckt(path, "nmos_tub")
+    assert str(caught.value) == f"{path}, line {line}: byte-order mark (U+FEFF) inside the file"
+
+
+def test_file_without_mark_reads(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_bytes(GOOD_NMOS.encode("utf-8"))
+    assert read_subckt(path, "nmos_tub").instances[0].w == 10.0
 
 
 # ============================================================================
