@@ -262,3 +262,16 @@ def test_runner_on_resistance_tt(tmp_path):
     log = (tmp_path / "out" / "tt" / "ron" / "ron.log").read_text()
     figures = bench.parse_figures(log, bench.RON_FIGURES)
     assert 0 < figures["ron_n4_ohm"] < figures["ron_p4_ohm"]
+
+
+def test_runner_fails_without_well_junctions(tmp_path):
+    result = run("--netlist-dir", str(netlist_dir()), "--wells-dir", str(tmp_path / "none"),
+                 "--out", str(tmp_path / "out"), "--corners", "tt", "--benches", "ron")
+    assert result.returncode == 1
+    assert "well junctions missing" in result.stdout
+
+
+def test_every_cell_instance_gets_its_wells():
+    lines = ["Vcc vcc 0 12", "Xn4 snk g1 g2 g3 g4 n12 n23 n34 el 0 stack_n4", "Xother a b other"]
+    out = bench.with_wells(lines, ["stack_n4"])
+    assert out == lines[:2] + ["Xn4_wells snk g1 g2 g3 g4 n12 n23 n34 el 0 stack_n4_wells", lines[2]]

@@ -34,8 +34,8 @@ class BenchError(Exception):
 # ============================================================================
 
 CORNERS = {
-    "tt":      {"lib": "mos_tt", "temp": 37.0,  "spread": "target"},
-    "ss_cold": {"lib": "mos_ss", "temp": -20.0, "spread": "worst"},
+    "tt":      {"lib": "mos_tt", "diodes": "dio_tt", "temp": 37.0,  "spread": "target"},
+    "ss_cold": {"lib": "mos_ss", "diodes": "dio_ss", "temp": -20.0, "spread": "worst"},
 }
 
 PORTS = {
@@ -313,26 +313,43 @@ def kit_spiceinit():
     return path
 
 
+def with_wells(lines, cells):
+    """Each instance of a cell followed by one of its well junctions on the same nets."""
+    out = []
+    for line in lines:
+        out.append(line)
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in cells:
+            out.append(" ".join([words[0] + "_wells"] + words[1:-1] + [words[-1] + "_wells"]))
+    return out
+
+
 def write_deck(source, folder, corner, cells):
-    """Deck with the corner and the cells placed under its title line."""
+    """Deck with the corner, the cells and their well junctions placed under its title line."""
     setting = CORNERS[corner]
     lines = Path(source).read_text().splitlines()
     header = [
         ".lib cornerMOShv.lib %s" % setting["lib"],
+        ".lib cornerDIO.lib %s" % setting["diodes"],
         ".temp %g" % setting["temp"],
-    ] + [".include %s.spice" % cell for cell in cells]
+    ] + [".include %s.spice" % cell for cell in cells] \
+      + [".include %s.wells.spice" % cell for cell in cells]
     deck = folder / Path(source).name
-    deck.write_text("\n".join(lines[:1] + header + lines[1:]) + "\n")
+    deck.write_text("\n".join(lines[:1] + header + with_wells(lines[1:], cells)) + "\n")
     return deck
 
 
-def prepare(folder, corner, deck_name, subckts):
+def prepare(folder, corner, deck_name, subckts, wells_dir):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit_spiceinit(), folder / ".spiceinit")
     for cell, text in subckts.items():
         (folder / (cell + ".spice")).write_text(text)
+        wells = Path(wells_dir) / (cell + ".wells.spice")
+        if not wells.is_file():
+            raise BenchError("well junctions missing: %s" % wells)
+        shutil.copy(wells, folder / wells.name)
     return write_deck(HERE / deck_name, folder, corner, list(subckts))
 
 
@@ -392,17 +409,17 @@ def edge_step(path):
 # Benches
 # ============================================================================
 
-def bench_ron(out, corner, subckts):
-    deck = prepare(out / corner / "ron", corner, "ron.cir", subckts)
+def bench_ron(out, corner, subckts, wells_dir):
+    deck = prepare(out / corner / "ron", corner, "ron.cir", subckts, wells_dir)
     text, cpu = run_ngspice(deck)
     figures = parse_figures(text, RON_FIGURES)
     figures["cpu_s"] = cpu
     return figures
 
 
-def bench_period(out, subckts):
+def bench_period(out, subckts, wells_dir):
     deck = prepare(out / "tt" / "period", "tt", "period.cir",
-                   {"stack_n4": subckts["stack_n4"]})
+                   {"stack_n4": subckts["stack_n4"]}, wells_dir)
     text, cpu = run_ngspice(deck)
     figures = parse_figures(text, PERIOD_FIGURES)
     figures["totalcputime_s"] = parse_seconds(text, CPU_LINE, "totalcputime")
@@ -434,6 +451,7 @@ def ron_rows(corner, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Stack on-resistance and CPU time benches.")
     parser.add_argument("--netlist-dir", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--wells-dir", default=str(ROOT / "build" / "wells"))
     parser.add_argument("--out", default=str(ROOT / "build" / "bench" / "stacks"))
     parser.add_argument("--corners", default="tt,ss_cold")
     parser.add_argument("--benches", default="ron,period")
@@ -459,7 +477,7 @@ def main(argv=None):
                          % ("corner", "stack", "device", "sim_ohm", "calc_ohm",
                             "ratio", "drop_v", "check"))
             for corner in corners:
-                figures = bench_ron(out, corner, subckts)
+                figures = bench_ron(out, corner, subckts, args.wells_dir)
                 for cell, device, simulated, calculated in ron_rows(corner, figures):
                     if calculated is None:
                         calc_text, ratio_text, verdict = "-", "-", "not compared"
@@ -477,7 +495,7 @@ def main(argv=None):
                 lines.append("%-8s ngspice CPU time %.3f s" % (corner, figures["cpu_s"]))
 
         if "period" in benches:
-            figures = bench_period(out, subckts)
+            figures = bench_period(out, subckts, args.wells_dir)
             lines.append("")
             lines.append("period (tt, stack_n4, thesis electrode model, 500 us)")
             lines.append("  ngspice totalcputime        %8.3f s" % figures["totalcputime_s"])
