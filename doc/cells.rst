@@ -105,6 +105,20 @@ conducts in one phase only.
 ========
 
 Every cell passes the PDK's KLayout DRC deck and the LVS and extraction of
-``signoff``. The guard-ring closure check (``make check``) reads the ring list
-that the GDS writer puts beside each layout and fails where a ring's
-diffusion, contacts or Metal1 do not close around its devices.
+``signoff``. ``make check`` runs two checks of the project on the GDS.
+
+The isolated-well check (``doc/wells.rst``) finds every device, tub and NWell
+in the drawing and fails where two devices share a well or a well has no tie.
+
+The guard-ring closure check finds every tap diffusion in the drawing and
+judges each as a ring. A ring fails when its Activ does not close with one
+hole, is narrower than Act.a anywhere or is crossed by GatPoly, when its Metal1
+does not close or is narrower than M1.a within the ring's band, when a
+contact lies outside Metal1 or a point of the ring lies more than 1 µm from a
+contact, and when its implant or well is wrong. From the wells it also asks
+for a closed tie ring around the device of every tub and NWell, and for one
+substrate ring around every device of the cell. The ring list that the GDS
+writer puts beside each layout is only compared with what the drawing holds.
+A ring missing from the list, a listed ring missing from the drawing, a
+different net or a different set of enclosed devices fails, and so does a
+missing or unreadable list.

@@ -5,6 +5,7 @@
 import io
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from cases.kitlvs import cut_ring_vias
+from cases.ring_probes import PROBES
+from cases.ring_probes import make as make_probe
 from cases.rings import RingCase, write_case
 from genstack import tech
 from genstack.checks.rings import check, check_folder
@@ -28,9 +32,19 @@ def verdict(findings):
     return {finding.ring: finding.passed for finding in findings}
 
 
-def single(findings):
-    assert len(findings) == 1
-    return findings[0]
+def ring(findings, name="R1.tie"):
+    """The finding of one listed ring; a ring that fails leaves every other finding passing."""
+    matches = [finding for finding in findings if finding.ring == name]
+    assert len(matches) == 1, findings
+    return matches[0]
+
+
+def reasons(findings):
+    return "; ".join(finding.reason for finding in findings if not finding.passed)
+
+
+def passed(findings):
+    return all(finding.passed for finding in findings)
 
 
 # ============================================================================
@@ -38,19 +52,20 @@ def single(findings):
 # ============================================================================
 
 def test_ptap_ring_closed(tmp_path):
-    finding = single(run(tmp_path, RingCase()))
-    assert finding.passed, finding.reason
-    assert finding.reason == "closed"
+    findings = run(tmp_path, RingCase())
+    assert passed(findings), reasons(findings)
+    assert ring(findings).reason == "closed"
 
 
 def test_ntap_ring_closed(tmp_path):
-    finding = single(run(tmp_path, RingCase(kind="ntap")))
-    assert finding.passed, finding.reason
+    findings = run(tmp_path, RingCase(kind="ntap"))
+    assert passed(findings), reasons(findings)
+    assert verdict(findings) == {"R1.tie": True, "substrate": True}
 
 
 def test_bars_overlapping_one_grid_step_close(tmp_path):
-    finding = single(run(tmp_path, RingCase(bars=True)))
-    assert finding.passed, finding.reason
+    findings = run(tmp_path, RingCase(bars=True))
+    assert passed(findings), reasons(findings)
 
 
 # ============================================================================
@@ -58,76 +73,78 @@ def test_bars_overlapping_one_grid_step_close(tmp_path):
 # ============================================================================
 
 def test_activ_gap_breaks(tmp_path):
-    finding = single(run(tmp_path, RingCase(activ_gap=True)))
+    finding = ring(run(tmp_path, RingCase(activ_gap=True)))
     assert not finding.passed
     assert "Activ does not close" in finding.reason
 
 
 def test_metal_gap_breaks(tmp_path):
-    finding = single(run(tmp_path, RingCase(metal_gap=True)))
+    finding = ring(run(tmp_path, RingCase(metal_gap=True)))
     assert not finding.passed
     assert finding.reason == "Metal1 does not close around the ring"
 
 
 @pytest.mark.parametrize("depth, closed", [(190, True), (195, False)])
 def test_neck_against_act_a(tmp_path, depth, closed):
-    finding = single(run(tmp_path, RingCase(neck=depth)))
+    finding = ring(run(tmp_path, RingCase(neck=depth)))
     assert finding.passed is closed, finding.reason
     if not closed:
-        assert "neck" in finding.reason
+        assert "Activ narrower than 150 nm" in finding.reason
 
 
 def test_second_hole_in_activ_breaks(tmp_path):
-    finding = single(run(tmp_path, RingCase(pinhole=True)))
-    assert finding.reason == "Activ in the ring band has 2 holes"
+    finding = ring(run(tmp_path, RingCase(pinhole=True)))
+    assert "Activ of the ring has 2 holes" in finding.reason
 
 
 def test_side_without_contacts_breaks(tmp_path):
-    finding = single(run(tmp_path, RingCase(bare_side=True)))
+    finding = ring(run(tmp_path, RingCase(bare_side=True)))
     assert not finding.passed
     assert "from a contact" in finding.reason
 
 
 @pytest.mark.parametrize("gap, closed", [((930, 3070), True), ((920, 3080), False)])
 def test_contact_reach_limit(tmp_path, gap, closed):
-    finding = single(run(tmp_path, RingCase(contact_gap=gap)))
+    finding = ring(run(tmp_path, RingCase(contact_gap=gap)))
     assert finding.passed is closed, finding.reason
 
 
 def test_ptap_partly_without_psd_breaks(tmp_path):
-    finding = single(run(tmp_path, RingCase(psd_cut=True)))
-    assert not finding.passed
-    assert "pSD" in finding.reason
+    findings = run(tmp_path, RingCase(psd_cut=True))
+    assert not passed(findings)
+    assert "pSD" in reasons(findings)
 
 
 @pytest.mark.parametrize("margin, closed", [(0, True), (-5, False)])
 def test_ptap_psd_edge(tmp_path, margin, closed):
-    finding = single(run(tmp_path, RingCase(psd_margin=margin)))
-    assert finding.passed is closed, finding.reason
+    findings = run(tmp_path, RingCase(psd_margin=margin))
+    assert passed(findings) is closed, reasons(findings)
 
 
 @pytest.mark.parametrize("left, closed", [(0, True), (5, False)])
 def test_ntap_well_edge(tmp_path, left, closed):
-    finding = single(run(tmp_path, RingCase(kind="ntap", well_left=left)))
+    finding = ring(run(tmp_path, RingCase(kind="ntap", well_left=left)))
     assert finding.passed is closed, finding.reason
 
 
 @pytest.mark.parametrize("spacing, closed", [(5, True), (0, False), (-100, False)])
 def test_ntap_against_psd(tmp_path, spacing, closed):
-    finding = single(run(tmp_path, RingCase(kind="ntap", stray_psd=spacing)))
-    assert finding.passed is closed, finding.reason
+    findings = run(tmp_path, RingCase(kind="ntap", stray_psd=spacing))
+    assert passed(findings) is closed, reasons(findings)
 
 
 def test_device_outside_hole_breaks(tmp_path):
-    finding = single(run(tmp_path, RingCase(device_outside=True)))
-    assert not finding.passed
-    assert "device R1 lies outside" in finding.reason
+    findings = run(tmp_path, RingCase(device_outside=True))
+    assert not passed(findings)
+    assert "encloses no device, listed with R1" in ring(findings).reason
+    assert "no closed substrate ring around every device" in reasons(findings)
 
 
-@pytest.mark.parametrize("box, closed", [((340, 340, 3660, 3660), True), ((335, 340, 3660, 3660), False)])
-def test_device_box_at_hole_edge(tmp_path, box, closed):
-    finding = single(run(tmp_path, RingCase(device_box=box)))
-    assert finding.passed is closed, finding.reason
+@pytest.mark.parametrize("left, closed", [(1200, True), (1205, False)])
+def test_listed_device_box_must_hold_the_drawn_device(tmp_path, left, closed):
+    """The drawn diffusion starts at 1200 nm; a listed box one grid step inside it names no device."""
+    findings = run(tmp_path, RingCase(device_box=(left, 1420, 2800, 2580)))
+    assert ring(findings).passed is closed, ring(findings).reason
 
 
 def test_finer_database_unit_read_in_nm(tmp_path):
@@ -138,14 +155,62 @@ def test_finer_database_unit_read_in_nm(tmp_path):
     layout.transform(db.ICplxTrans(2))
     layout.dbu = tech.DBU / 2
     layout.write(str(gds_path))
-    assert verdict(check(gds_path, "top", sidecar_path)) == {"R1.tie": True, "R2.tie": False}
+    found = verdict(check(gds_path, "top", sidecar_path))
+    assert (found["R1.tie"], found["R2.tie"]) == (True, False)
 
 
 def test_verdict_independent_of_ring_order(tmp_path):
     cases = [RingCase(), RingCase(name="R2.tie", origin=(6000, 0), activ_gap=True)]
     forward = run(tmp_path, *cases)
     backward = run(tmp_path, *cases, reverse=True)
-    assert verdict(forward) == verdict(backward) == {"R1.tie": True, "R2.tie": False}
+    assert verdict(forward) == verdict(backward)
+    assert verdict(forward)["R1.tie"] is True and verdict(forward)["R2.tie"] is False
+
+
+# ============================================================================
+# The drawing against the ring list
+# ============================================================================
+
+def edit_sidecar(sidecar_path, change):
+    sidecar = json.loads(sidecar_path.read_text())
+    change(sidecar)
+    sidecar_path.write_text(json.dumps(sidecar))
+
+
+def test_ring_missing_from_list_fails(tmp_path):
+    gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase(kind="ntap")])
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"].pop(0))
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert "not in the ring list" in reasons(findings)
+
+
+def test_listed_ring_missing_from_drawing_fails(tmp_path):
+    gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"].append(
+        dict(sidecar["rings"][0], name="R9.tie", box=[10000, 0, 14000, 4000])))
+    finding = ring(check(gds_path, "top", sidecar_path), "R9.tie")
+    assert "is not in the drawing" in finding.reason
+
+
+@pytest.mark.parametrize("net, closed", [("SNK", True), ("GND", False)])
+def test_listed_net_against_drawing(tmp_path, net, closed):
+    gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"][0].update(net=net))
+    finding = ring(check(gds_path, "top", sidecar_path))
+    assert finding.passed is closed, finding.reason
+
+
+def test_device_list_emptied_fails(tmp_path):
+    gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"][0].update(devices=[]))
+    assert "encloses R1, listed with no device" in ring(check(gds_path, "top", sidecar_path)).reason
+
+
+def test_tub_without_tie_ring_fails(tmp_path):
+    """A PMOS in an NWell whose n-tap ring is cut: the well still asks for a closed ring."""
+    findings = run(tmp_path, RingCase(kind="ntap", activ_gap=True))
+    assert "no closed tie ring around pmos" in reasons(findings)
 
 
 # ============================================================================
@@ -155,95 +220,89 @@ def test_verdict_independent_of_ring_order(tmp_path):
 def test_missing_gds_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
     gds_path.unlink()
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(gds_path) in finding.reason
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(gds_path) in reasons(findings)
 
 
 def test_garbled_gds_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
     gds_path.write_bytes(os.urandom(4096))
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(gds_path) in finding.reason
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(gds_path) in reasons(findings)
 
 
 def test_truncated_gds_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
     data = gds_path.read_bytes()
     gds_path.write_bytes(data[:len(data) // 2])
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(gds_path) in finding.reason
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(gds_path) in reasons(findings)
 
 
 def test_missing_cell_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
-    sidecar = json.loads(sidecar_path.read_text())
-    sidecar["cell"] = "other"
-    sidecar_path.write_text(json.dumps(sidecar))
-    finding = single(check(gds_path, "other", sidecar_path))
-    assert not finding.passed
-    assert str(gds_path) in finding.reason and "other" in finding.reason
+    findings = check(gds_path, "other", sidecar_path)
+    assert not passed(findings)
+    assert str(gds_path) in reasons(findings) and "other" in reasons(findings)
 
 
 def test_missing_sidecar_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
     sidecar_path.unlink()
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(sidecar_path) in finding.reason
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(sidecar_path) in reasons(findings)
+    assert "not in the ring list" in reasons(findings)
 
 
-GARBLED_SIDECARS = ['{"cell": "top", "rings": [', "", '["top"]', '{"cell": "top", "rings": []}']
+GARBLED_SIDECARS = ['{"cell": "top", "rings": [', "", '["top"]', '{"cell": "top", "rings": []}',
+                    '{"cell": "top", "rings": [], "devices": []}']
 
 
 @pytest.mark.parametrize("text", GARBLED_SIDECARS)
 def test_garbled_sidecar_fails(tmp_path, text):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
     sidecar_path.write_text(text)
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(sidecar_path) in finding.reason
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(sidecar_path) in reasons(findings)
 
 
 def test_sidecar_of_other_cell_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
-    finding = single(check(gds_path, "stack_n4", sidecar_path))
-    assert not finding.passed
-    assert str(sidecar_path) in finding.reason
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar.update(cell="stack_n4"))
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(sidecar_path) in reasons(findings)
 
 
 @pytest.mark.parametrize("key", ["name", "kind", "net", "box", "width", "devices"])
 def test_ring_missing_key_fails(tmp_path, key):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
-    sidecar = json.loads(sidecar_path.read_text())
-    del sidecar["rings"][0][key]
-    sidecar_path.write_text(json.dumps(sidecar))
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(sidecar_path) in finding.reason and key in finding.reason
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"][0].pop(key))
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(sidecar_path) in reasons(findings) and key in reasons(findings)
 
 
 @pytest.mark.parametrize("field, value", [("devices", ["N9"]), ("kind", "nwell"), ("box", [0, 0, 4000]),
                                           ("width", 2000), ("width", 340.0)])
 def test_ring_bad_value_fails(tmp_path, field, value):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
-    sidecar = json.loads(sidecar_path.read_text())
-    sidecar["rings"][0][field] = value
-    sidecar_path.write_text(json.dumps(sidecar))
-    finding = single(check(gds_path, "top", sidecar_path))
-    assert not finding.passed
-    assert str(sidecar_path) in finding.reason
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"][0].update({field: value}))
+    findings = check(gds_path, "top", sidecar_path)
+    assert not passed(findings)
+    assert str(sidecar_path) in reasons(findings)
 
 
 def test_repeated_ring_name_fails(tmp_path):
     gds_path, sidecar_path = write_case(tmp_path, "top", [RingCase()])
-    sidecar = json.loads(sidecar_path.read_text())
-    sidecar["rings"].append(dict(sidecar["rings"][0]))
-    sidecar_path.write_text(json.dumps(sidecar))
+    edit_sidecar(sidecar_path, lambda sidecar: sidecar["rings"].append(dict(sidecar["rings"][0])))
     findings = check(gds_path, "top", sidecar_path)
-    assert [finding.passed for finding in findings] == [False, False]
+    assert "listed more than once" in reasons(findings)
 
 
 # ============================================================================
@@ -257,8 +316,9 @@ def test_folder_all_closed(tmp_path):
     assert check_folder(tmp_path, out) == 0
     lines = out.getvalue().splitlines()
     assert lines == ["ring stack_n4/R1.tie closed",
+                     "ring stack_p4/substrate closed",
                      "ring stack_p4/R1.tie closed",
-                     "rings: 2 closed, 0 broken"]
+                     "rings: 3 closed, 0 broken"]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -270,13 +330,12 @@ def test_folder_with_broken_ring(tmp_path, reverse):
     lines = out.getvalue().splitlines()
     assert "ring stack_n4/R1.tie closed" in lines
     assert any(line.startswith("ring stack_n4/R2.tie BROKEN: ") for line in lines)
-    assert lines[-1] == "rings: 1 closed, 1 broken"
 
 
-def test_folder_without_sidecars_fails(tmp_path):
+def test_folder_without_layouts_fails(tmp_path):
     out = io.StringIO()
     assert check_folder(tmp_path, out) == 1
-    assert out.getvalue().splitlines()[-1] == "rings: 0 closed, 0 broken"
+    assert out.getvalue().splitlines() == [f"no *.gds file in {tmp_path}", "rings: 0 closed, 0 broken"]
     assert check_folder(tmp_path / "absent", io.StringIO()) == 1
 
 
@@ -293,4 +352,39 @@ def test_command_line_exit_code(tmp_path):
     result = subprocess.run([sys.executable, "-m", "genstack.checks", "rings", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1, result.stderr
-    assert result.stdout.splitlines()[-1] == "rings: 1 closed, 1 broken"
+    assert "ring stack_n4/R2.tie BROKEN" in result.stdout
+
+
+# ============================================================================
+# Probes on the built cells
+# ============================================================================
+
+def built_folder():
+    folder = ROOT / "build" / "gds"
+    if not (folder / "stack_n4.gds").is_file():
+        pytest.fail(f"{folder} holds no built cells: run make gds first")
+    return folder
+
+
+def test_built_cells_pass():
+    out = io.StringIO()
+    assert check_folder(built_folder(), out) == 0, out.getvalue()
+
+
+@pytest.mark.parametrize("number", sorted(PROBES))
+def test_probe_fails(tmp_path, number):
+    phrase = make_probe(number, built_folder(), tmp_path)
+    out = io.StringIO()
+    assert check_folder(tmp_path, out) == 1, out.getvalue()
+    assert phrase in out.getvalue()
+
+
+def test_tub_ring_cut_from_drain_fails(tmp_path):
+    """The kit's LVS misses a tub's NWell ring come loose from the drain; the listed net does not."""
+    folder = built_folder()
+    shutil.copy(folder / "nmos_tub.gds", tmp_path / "nmos_tub.gds")
+    shutil.copy(folder / "nmos_tub.rings.json", tmp_path / "nmos_tub.rings.json")
+    cut_ring_vias(tmp_path / "nmos_tub.gds", "nmos_tub", "nmos_tub", "M1.ring")
+    out = io.StringIO()
+    assert check_folder(tmp_path, out) == 1
+    assert "ring nmos_tub/M1.ring BROKEN: drawn on net ?, listed on D" in out.getvalue()

@@ -11,14 +11,14 @@ from pathlib import Path
 import klayout.db as db
 
 from genstack import tech
+from genstack.checks import wells
+from genstack.checks.drawing import InputError
 
 SIDECAR_SUFFIX = ".rings.json"
-TOLERANCE      = tech.GRID    # nm added around the ring band
 CONTACT_REACH  = 1000         # nm from any ring Activ to a contact
 DISC_POINTS    = 256
 RING_KEYS      = ("name", "kind", "net", "box", "width", "devices")
 RING_KINDS     = ("ptap", "ntap")
-READ_LAYERS    = (tech.ACTIV, tech.CONT, tech.METAL1, tech.PSD, tech.NWELL)
 
 
 @dataclass
@@ -37,10 +37,6 @@ class Ring:
     box: db.Box
     width: int
     devices: list
-
-
-class InputError(Exception):
-    pass
 
 
 # ============================================================================
@@ -126,34 +122,6 @@ def parse_ring(entry, index, devices, path):
 
 
 # ============================================================================
-# Layout
-# ============================================================================
-
-def read_layers(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise InputError(f"GDS {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"cannot read GDS {path}: {error}")
-    if not layout.has_cell(cell_name):
-        raise InputError(f"GDS {path} has no cell {cell_name}")
-
-    cell = layout.cell(cell_name)
-    scale = layout.dbu / tech.DBU
-    layers = {}
-    for layer in READ_LAYERS:
-        index = layout.find_layer(*layer)
-        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-        if abs(scale - 1) > 1e-9:
-            region = region.transformed(db.ICplxTrans(scale))
-        layers[layer] = region.merged()
-    return layers
-
-
-# ============================================================================
 # Ring tests
 # ============================================================================
 
@@ -171,82 +139,120 @@ REACH      = disc(CONTACT_REACH, DISC_POINTS)
 SURE_REACH = int(CONTACT_REACH / math.sqrt(2))
 
 
-def where(shapes):
-    centre = next(iter(shapes.each())).bbox().center()
+def where(box):
+    centre = box.center()
     return f"({centre.x / 1000:.3f}, {centre.y / 1000:.3f}) um"
 
 
-def loop_problems(layer_name, region, devices, single_hole):
-    polygons = list(region.each())
-    if not polygons:
-        return [f"no {layer_name} in the ring band"]
-    if len(polygons) > 1:
-        return [f"{layer_name} in the ring band splits into {len(polygons)} pieces"]
-
-    polygon = polygons[0]
-    if polygon.holes() == 0:
-        return [f"{layer_name} does not close around the ring"]
-    if single_hole and polygon.holes() > 1:
-        return [f"{layer_name} in the ring band has {polygon.holes()} holes"]
-
-    outside = []
-    for hole_index in range(polygon.holes()):
-        hole = db.Region(db.Polygon(list(polygon.each_point_hole(hole_index))))
-        outside = [name for name, box in devices if not (db.Region(box) - hole).is_empty()]
-        if not outside:
-            return []
-    return [f"device {name} lies outside the {layer_name} hole" for name in outside]
+def first(region):
+    return where(next(iter(region.each())).bbox())
 
 
-def ring_problems(ring, layers):
-    outer = ring.box
-    inner = ring.box.enlarged(-ring.width, -ring.width)
-    band = db.Region(outer.enlarged(TOLERANCE, TOLERANCE)) - db.Region(inner.enlarged(-TOLERANCE, -TOLERANCE))
-    exact_band = db.Region(outer) - db.Region(inner)
+def hole_of(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+
+
+def encloses(polygon, box):
+    return polygon.holes() > 0 and (db.Region(box) - hole_of(polygon)).is_empty()
+
+
+def ring_problems(tie, layers):
+    """What keeps one tap diffusion from being a closed, contacted and metal-covered ring."""
+    polygon = tie.shape
+    activ = db.Region(polygon)
     problems = []
 
-    # Activ loop and necks
-    activ = layers[tech.ACTIV] & band
-    problems += loop_problems("Activ", activ, ring.devices, single_hole=True)
-
-    # The neck test clips to the exact band because the tolerance margin can
-    # hold thin slivers of Activ that merely touch the ring.
-    necks = (layers[tech.ACTIV] & exact_band).width_check(tech.ACT_A)
+    # Activ loop, width and poly
+    if polygon.holes() == 0:
+        problems.append("Activ does not close around the ring")
+    elif polygon.holes() > 1:
+        problems.append(f"Activ of the ring has {polygon.holes()} holes")
+    necks = activ.width_check(tech.ACT_A)
     if not necks.is_empty():
-        problems.append(f"Activ neck narrower than {tech.ACT_A} nm at {where(necks)}")
+        problems.append(f"Activ narrower than {tech.ACT_A} nm at {first(necks)}")
+    crossing = layers[tech.GATPOLY] & activ
+    if not crossing.is_empty():
+        problems.append(f"GatPoly crosses the ring at {first(crossing)}")
 
     # Implant and well
-    if ring.kind == "ptap":
-        bare = activ - layers[tech.PSD]
-        if not bare.is_empty():
-            problems.append(f"p-tap Activ not under pSD at {where(bare)}")
-    else:
+    if tie.kind == "ntap":
         bare = activ - layers[tech.NWELL]
         if not bare.is_empty():
-            problems.append(f"n-tap Activ outside NWell at {where(bare)}")
+            problems.append(f"n-tap Activ outside NWell at {first(bare)}")
         doped = layers[tech.PSD].interacting(activ)
         if not doped.is_empty():
-            problems.append(f"n-tap Activ touches pSD at {where(doped)}")
+            problems.append(f"n-tap Activ touches pSD at {first(doped)}")
 
-    # Metal1 loop and contact cover
-    metal = layers[tech.METAL1] & band
-    problems += loop_problems("Metal1", metal, ring.devices, single_hole=False)
-    contacts = layers[tech.CONT].overlapping(band)
+    # Metal1 over the ring, clipped to the band between the outer edge and the hole,
+    # so that a neck of the diffusion does not show up as one of the metal
+    band = activ
+    if polygon.holes():
+        band = db.Region(polygon.bbox()) - db.Region(hole_of(polygon).bbox())
+    metal = (layers[tech.METAL1] & band).merged()
+    pieces = list(metal.each())
+    if not pieces:
+        problems.append("no Metal1 on the ring")
+    elif len(pieces) > 1 or pieces[0].holes() == 0:
+        problems.append("Metal1 does not close around the ring")
+    thin = metal.width_check(tech.M1_A)
+    if not thin.is_empty():
+        problems.append(f"Metal1 on the ring narrower than {tech.M1_A} nm at {first(thin)}")
+
+    # contacts along it
+    contacts = layers[tech.CONT].interacting(activ)
     uncovered = contacts - layers[tech.METAL1]
     if not uncovered.is_empty():
-        problems.append(f"contact not under Metal1 at {where(uncovered)}")
-
-    # Contact reach
+        problems.append(f"contact not under Metal1 at {first(uncovered)}")
     if contacts.is_empty():
         problems.append("no contacts on the ring")
-    elif not activ.is_empty():
+    else:
         far = activ - contacts.sized(SURE_REACH)
         if not far.is_empty():
             nearby = contacts.interacting(far.sized(2 * CONTACT_REACH))
             far -= nearby.minkowski_sum(REACH)
         if not far.is_empty():
-            problems.append(f"Activ more than {CONTACT_REACH / 1000:.1f} um from a contact at {where(far)}")
+            problems.append(f"Activ more than {CONTACT_REACH / 1000:.1f} um from a contact at {first(far)}")
+    return problems
 
+
+# ============================================================================
+# What the drawing asks for
+# ============================================================================
+
+def expected_problems(report):
+    """Every tub and NWell with a device needs a closed tie ring around it, every cell a substrate ring."""
+    findings = []
+    for well in report.wells:
+        if well.kind == "substrate":
+            continue
+        for device in well.devices:
+            if not any(encloses(tie.shape, device.box) for tie in well.ties):
+                findings.append((well.name, f"no closed tie ring around {device}"))
+    substrate = next(well for well in report.wells if well.kind == "substrate")
+    if report.devices and not any(all(encloses(tie.shape, device.box) for device in report.devices)
+                                  for tie in substrate.ties):
+        findings.append(("substrate", "no closed substrate ring around every device"))
+    return findings
+
+
+def device_names(devices, listed):
+    """Names of drawn devices from the listed device boxes; an unmatched device keeps its description."""
+    names = []
+    for device in devices:
+        matches = [name for name, box in listed.items() if box.contains(device.box.p1) and box.contains(device.box.p2)]
+        names.append(matches[0] if len(matches) == 1 else str(device))
+    return sorted(names)
+
+
+def compare_list(ring, tie, report, listed):
+    problems = []
+    if tie.net != ring.net:
+        problems.append(f"drawn on net {tie.net}, listed on {ring.net}")
+    inside = [device for device in report.devices if encloses(tie.shape, device.box)]
+    drawn = device_names(inside, listed)
+    named = sorted(name for name, _ in ring.devices)
+    if drawn != named:
+        problems.append(f"encloses {', '.join(drawn) or 'no device'}, listed with {', '.join(named) or 'no device'}")
     return problems
 
 
@@ -255,64 +261,76 @@ def ring_problems(ring, layers):
 # ============================================================================
 
 def check(gds_path, cell, sidecar_path):
+    """Findings of one cell: every tap ring in the drawing, what the wells ask for, and the list against both."""
     try:
-        sidecar_cell, entries, devices = read_sidecar(sidecar_path)
+        report = wells.read(gds_path, cell)
     except InputError as error:
         return [Finding(cell, "*", False, str(error))]
-    if sidecar_cell != cell:
-        return [Finding(cell, "*", False, f"sidecar {sidecar_path} is for cell {sidecar_cell}, not {cell}")]
+    findings = [Finding(cell, "*", False, problem) for problem in report.problems]
 
-    # Ring entries
-    labels = [ring_label(entry, index) for index, entry in enumerate(entries)]
-    parsed = []
-    for index, entry in enumerate(entries):
-        try:
-            ring = parse_ring(entry, index, devices, sidecar_path)
-        except InputError as error:
-            parsed.append((labels[index], str(error)))
-            continue
-        if labels.count(ring.name) > 1:
-            parsed.append((ring.name, f"sidecar {sidecar_path}: ring {ring.name} is listed more than once"))
-        else:
-            parsed.append((ring.name, ring))
-
-    # Layout
+    # ring list
+    entries, listed = [], {}
     try:
-        layers = read_layers(gds_path, cell)
+        sidecar_cell, raw, listed = read_sidecar(sidecar_path)
+        if sidecar_cell != cell:
+            raise InputError(f"sidecar {sidecar_path} is for cell {sidecar_cell}, not {cell}")
+        labels = [ring_label(entry, index) for index, entry in enumerate(raw)]
+        if not raw:
+            findings.append(Finding(cell, "*", False, f"sidecar {sidecar_path} lists no ring"))
+        for index, entry in enumerate(raw):
+            try:
+                ring = parse_ring(entry, index, listed, sidecar_path)
+            except InputError as error:
+                findings.append(Finding(cell, labels[index], False, str(error)))
+                continue
+            if labels.count(ring.name) > 1:
+                findings.append(Finding(cell, ring.name, False, f"sidecar {sidecar_path}: ring {ring.name} is listed more than once"))
+                continue
+            entries.append(ring)
     except InputError as error:
-        if not parsed:
-            return [Finding(cell, "*", False, str(error))]
-        return [Finding(cell, label, False, item if isinstance(item, str) else str(error))
-                for label, item in parsed]
+        findings.append(Finding(cell, "*", False, str(error)))
 
-    findings = []
-    for label, item in parsed:
-        if isinstance(item, str):
-            findings.append(Finding(cell, label, False, item))
-            continue
-        problems = ring_problems(item, layers)
-        findings.append(Finding(cell, label, not problems, "; ".join(problems) or "closed"))
+    # every tap in the drawing, named by its list entry where one matches
+    matched = set()
+    for tie in sorted(report.ties, key=lambda tie: (tie.box.left, tie.box.bottom)):
+        ring = next((ring for ring in entries if ring.box == tie.box and ring.kind == tie.kind), None)
+        problems = ring_problems(tie, report.layers)
+        if ring is None:
+            name = f"{tie.kind}@{where(tie.box)}"
+            problems.append("not in the ring list")
+        else:
+            name = ring.name
+            matched.add(ring.name)
+            problems += compare_list(ring, tie, report, listed)
+        findings.append(Finding(cell, name, not problems, "; ".join(problems) or "closed"))
+    for ring in entries:
+        if ring.name not in matched:
+            findings.append(Finding(cell, ring.name, False, f"listed {ring.kind} ring at {where(ring.box)} is not in the drawing"))
+
+    for name, problem in expected_problems(report):
+        findings.append(Finding(cell, name, False, problem))
     return findings
 
 
 def check_folder(folder, out=None):
+    """Every GDS in a folder, with the ring list beside it."""
     out = out or sys.stdout
     folder = Path(folder)
     findings = []
     if not folder.is_dir():
-        print(f"ring sidecar folder {folder} does not exist", file=out)
-        sidecars = []
+        print(f"ring folder {folder} does not exist", file=out)
+        layouts = []
     else:
-        sidecars = sorted(folder.glob("*" + SIDECAR_SUFFIX))
-        if not sidecars:
-            print(f"no *{SIDECAR_SUFFIX} file in {folder}", file=out)
+        layouts = sorted(folder.glob("*.gds"))
+        if not layouts:
+            print(f"no *.gds file in {folder}", file=out)
 
-    for sidecar in sidecars:
-        cell = sidecar.name[:-len(SIDECAR_SUFFIX)]
+    for layout in layouts:
+        cell = layout.stem
         try:
-            results = check(folder / f"{cell}.gds", cell, sidecar)
+            results = check(layout, cell, folder / f"{cell}{SIDECAR_SUFFIX}")
         except Exception as error:
-            results = [Finding(cell, "*", False, f"check stopped on {sidecar}: {error!r}")]
+            results = [Finding(cell, "*", False, f"check stopped on {layout}: {error!r}")]
         for finding in results:
             verdict = "closed" if finding.passed else f"BROKEN: {finding.reason}"
             print(f"ring {finding.cell}/{finding.ring} {verdict}", file=out)

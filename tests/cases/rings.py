@@ -121,6 +121,7 @@ def draw_ring(layout, case):
             activ -= db.Region(db.Box(tech.ACT_A, CUT_LOW, WIDTH - tech.ACT_A, CUT_HIGH))
         shapes[tech.ACTIV].insert(activ)
         shapes[tech.METAL1].insert(loop(WIDTH, slot=case.metal_gap))
+    shapes[tech.METAL1_TEXT].insert(db.Text(net_of(case), SIZE // 2, WIDTH // 2))
 
     # Contacts
     half = tech.CNT_A // 2
@@ -154,6 +155,32 @@ def draw_ring(layout, case):
     return cell
 
 
+def net_of(case):
+    return "SNK" if case.kind == "ptap" else "T1"
+
+
+def substrate_ring(layout, top, around):
+    """A p-tap ring on GND around every case, with contacts every PITCH."""
+    outer = around.enlarged(2000, 2000)
+    cell = layout.create_cell("substrate")
+    shapes = {layer: cell.shapes(layout.layer(*layer)) for layer in tech.LAYER_NAMES}
+    band = db.Region(outer) - db.Region(outer.enlarged(-WIDTH, -WIDTH))
+    shapes[tech.ACTIV].insert(band)
+    shapes[tech.METAL1].insert(band)
+    shapes[tech.PSD].insert(db.Region(outer.enlarged(PSD_MARGIN, PSD_MARGIN))
+                            - db.Region(outer.enlarged(-WIDTH - PSD_MARGIN, -WIDTH - PSD_MARGIN)))
+    shapes[tech.METAL1_TEXT].insert(db.Text("GND", outer.center().x, outer.bottom + WIDTH // 2))
+    half, near = tech.CNT_A // 2, WIDTH // 2
+    for x in positions(outer.left + near, outer.right - near):
+        for y in (outer.bottom + near, outer.top - near):
+            shapes[tech.CONT].insert(db.Box(x - half, y - half, x + half, y + half))
+    for y in positions(outer.bottom + near, outer.top - near):
+        for x in (outer.left + near, outer.right - near):
+            shapes[tech.CONT].insert(db.Box(x - half, y - half, x + half, y + half))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    return outer
+
+
 # ============================================================================
 # Case files
 # ============================================================================
@@ -163,11 +190,14 @@ def shifted(box, origin):
 
 
 def write_case(folder, cell_name, cases, reverse=False):
+    """A GDS of ring cases and their ring list. Where an n-tap case holds a device, a
+    substrate ring on GND closes around all of them, as every built cell has one."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell(cell_name)
     rings = []
     devices = []
+    extent = db.Box()
 
     for case in cases:
         child = draw_ring(layout, case)
@@ -178,11 +208,20 @@ def write_case(folder, cell_name, cases, reverse=False):
         rings.append({
             "name": case.name,
             "kind": case.kind,
-            "net": "SNK" if case.kind == "ptap" else "T1",
+            "net": net_of(case),
             "box": shifted(db.Box(0, 0, SIZE, SIZE), case.origin),
             "width": WIDTH,
             "devices": [case.device],
         })
+        extent += db.Box(*shifted(db.Box(-WELL_MARGIN, -WELL_MARGIN, SIZE + WELL_MARGIN, SIZE + WELL_MARGIN), case.origin))
+        if case.device_outside:
+            extent += db.Box(*shifted(activ + gate, case.origin))
+
+    if any(case.kind == "ntap" for case in cases):
+        outer = substrate_ring(layout, top, extent)
+        rings.append({"name": "substrate", "kind": "ptap", "net": "GND",
+                      "box": [outer.left, outer.bottom, outer.right, outer.top], "width": WIDTH,
+                      "devices": [case.device for case in cases]})
 
     if reverse:
         rings.reverse()
