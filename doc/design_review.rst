@@ -15,10 +15,12 @@ fix and the test or run that must cover it. A finding is open until that test
 or run exists and passes.
 
 Only the central cells exist so far: the hv devices in their own wells, the
-4-high NMOS and PMOS stacks, the guard rings with their check, the DRC fault
-and the stack benches for on-resistance and for the CPU time of one period.
-None of these covers a finding on its own, so every finding below is open and
-names the row of the pending list (``signoff/pending``) under which it waits.
+4-high NMOS and PMOS stacks, the guard rings, the DRC fault, the stack benches
+for on-resistance and for the CPU time of one period, and the project checks
+(guard-ring closure, isolated wells, the kit's KLayout LVS and the peer
+comparison). Only R12 is covered by these. Every other finding below is open
+and names the row of the pending list (``signoff/pending``) under which it
+waits.
 
 1 First Design Review
 =====================
@@ -174,10 +176,19 @@ state.
      - risk to the KLayout LVS invariant
      - A cell passes only on the exact line "Congratulations! Netlists
        match." in the log of its own run.
-     - tests with the T2-short copy, a garbled schematic netlist and a
-       missing klayout
-     - ``genstack:check:klayout_lvs``
-     - open
+     - ``tests/test_kitlvs.py``: a copy of ``stack_n4`` with a drain
+       shorted to its gate, copies with W, L or the finger count changed,
+       a garbled schematic netlist, no klayout on PATH and logs without a
+       verdict all fail, and every built cell passes (``make kitlvs`` in
+       CI). The T2 short itself waits for ``tapgen``.
+     - ``genstack:fault:tap2_short_tap1`` for the T2 short
+     - closed for the check, the T2-short copy open
+
+R12 is closed for the check itself. Its run is described in The Kit's KLayout
+LVS (``doc/kitlvs.rst``). It compares only nets that carry a device, so a tub's
+NWell ring that comes loose from its drain still matches. The guard-ring
+check fails that copy, because the ring's drawn net no longer equals the net of
+its ring list, and the well junction writer fails it too.
 
 R11 stays open until the Monte Carlo bench exists and its CPU time is known.
 The stack bench gives only the rate of one NMOS stack, and four stacks at that

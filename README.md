@@ -7,7 +7,9 @@ devices (`sg13_hv_nmos`, `sg13_hv_pmos`) and the `rppd` resistor.
 
 Every cell has an xschem schematic, netlisted in batch mode. A block description in `blocks/`
 names the schematic's instances, so every device size comes from the netlist, and genstack
-draws the layout itself. No PDK cell or PCell is placed or copied.
+draws the layout itself. No PDK cell or PCell is placed or copied. The netlist reader
+refuses `params:` on a `.subckt` line, a byte-order mark, and any MOS whose width per finger,
+length or finger count lies outside the ranges of the PDK's PCells (`genstack.tech`).
 
 ## 1 Quick Start
 
@@ -20,7 +22,8 @@ make test
 ```
 
 `make all` runs `make setup netlist gds check signoff`. `.ci/run` does the same on a fresh
-machine, adds the stack benches, and prints `signoff/pending` at the end.
+machine, adds the kit's KLayout LVS of every cell, the peer comparison and the stack benches,
+and prints `signoff/pending` at the end.
 
 ## 2 Tools
 
@@ -31,7 +34,7 @@ needs.
 |---------------|--------------------------------------------------------|
 | IHP SG13G2    | PDK under `$PDK_ROOT/ihp-sg13g2` (models, rules, xschem symbols) |
 | xschem        | schematics, batch SPICE netlists                       |
-| KLayout       | the `klayout.db` Python module, DRC deck               |
+| KLayout       | the `klayout.db` Python module, the PDK's LVS deck and PCells |
 | Magic, netgen | extraction and LVS inside `signoff`                    |
 | ngspice       | benches, with the PDK's `.spiceinit` beside each deck  |
 | signoff       | the project's sign-off command                         |
@@ -60,7 +63,10 @@ The table lists the cells built so far.
 | `setup`   | installs genstack and pytest with pip                               |
 | `netlist` | netlists every schematic into `build/netlist/`                      |
 | `gds`     | draws every cell into `build/gds/`, with its ring list              |
-| `check`   | the guard-ring closure check on every cell                          |
+| `check`   | the isolated-well check and the guard-ring closure check            |
+| `wells`   | the isolated-well check, and the well junctions into `build/wells/` |
+| `kitlvs`  | the PDK's KLayout LVS (`run_lvs.py`) of every cell into `build/kitlvs/` |
+| `peers`   | peer comparison with the kit's nmosHV and pmosHV into `doc/peers.rst` |
 | `extract` | `signoff extract` of every cell into `build/extracted/`             |
 | `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
 | `review`  | the stand-in decks of the design review (ngspice, tt)               |
@@ -76,3 +82,6 @@ The documents in `doc/` are listed below.
 | `cells.rst`          | construction, ports, areas and current density of the cells |
 | `benches.rst`        | stack on-resistance, headroom and CPU time per period       |
 | `design_review.rst`  | every review finding with its fix, coverage and state       |
+| `wells.rst`          | the isolated-well check and the well junction netlists      |
+| `kitlvs.rst`         | the kit's KLayout LVS, its pass line and the pins it compares |
+| `peers.rst`          | genstack's hv devices against the kit's PCells (generated)  |
