@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from genstack.checks import kitlvs, rings, wells
+from genstack.checks import kitlvs, rings, stress, wells
 
 
 def main(argv=None):
@@ -25,6 +25,13 @@ def main(argv=None):
                               help="a cell whose NMOS may sit in the substrate")
     well_command.add_argument("--netlists", help="folder of the schematic netlists, for the port order")
     well_command.add_argument("--spice", help="folder for CELL.wells.spice")
+    stress_command = commands.add_parser("stress", help="largest terminal-pair and well voltages of a run")
+    stress_command.add_argument("deck", help="the ngspice deck of the run")
+    stress_command.add_argument("raw", help="the raw file the run wrote")
+    stress_command.add_argument("--limit", type=stress.limit_value, metavar="VOLTS",
+                                help="exit 1 when a terminal pair exceeds this")
+    stress_command.add_argument("--figure", type=stress.figure_name, default="stress_v")
+    stress_command.add_argument("--wells-figure", type=stress.figure_name, default="well_v")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "rings":
@@ -34,6 +41,11 @@ def main(argv=None):
             parser.error("--spice and --netlists go together")
         return wells.check_cells(arguments.folder, arguments.cells, arguments.substrate,
                                  arguments.netlists, arguments.spice)
+    if arguments.command == "stress":
+        if arguments.figure == arguments.wells_figure:
+            parser.error("--figure and --wells-figure need two names")
+        return stress.check(arguments.deck, arguments.raw, arguments.limit,
+                            arguments.figure, arguments.wells_figure)
     if arguments.command == "kitlvs":
         return kitlvs.check_cells(arguments.cells, arguments.gds, arguments.netlists, arguments.run_dir)
     return 2
