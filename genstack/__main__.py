@@ -4,9 +4,9 @@
 
 import sys
 
-from . import block
+from . import block, junctions
 
-COMMANDS = {"build": block.main}
+COMMANDS = {"build": block.main, "junctions": junctions.main}
 
 if len(sys.argv) < 2 or sys.argv[1] not in COMMANDS:
     print(f"usage: python3 -m genstack {{{'|'.join(COMMANDS)}}} ...", file=sys.stderr)
