@@ -1,0 +1,60 @@
+legstress one period of the H-bridge at each code into three loads
+* ----------------------------------------------------------------------------
+* legstress.sp    device stress over whole periods, codes 0 to 7
+* ----------------------------------------------------------------------------
+* The edge order is B, which legorder chose. A period starts from a
+* discharged electrode pair: discharge until t_init, cathodic phase from
+* t_cat, anodic phase from t_ano, discharge from t_dis. The drive edges take
+* 0.5 ns, so every ramp is one time step at most.
+
+.param code    = 6
+.param order   = 1
+.param rs      = 2.78k
+.param cdl     = 319n
+.param rf      = 56.2k
+.param t_init  = 5u
+.param t_cat   = 10u
+.param t_ano   = 70u
+.param t_dis   = 130u
+.param t_end   = 500u
+.param t_edge  = 0.5n
+.param t_order = 200n
+
+.option method = gear
+.include $ROOT/benches/leg/hbridge.inc
+.include $ROOT/benches/leg/save.inc
+
+.control
+set num_threads = 1
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  tran 0.5u 500u 0 0.5u
+  write legstress_B_thesis_{$c}.raw
+  destroy all
+end
+
+* Rs alone: Rf of 1 mOhm shorts Cdl
+alterparam rs = 3k
+alterparam rf = 1m
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  tran 0.5u 500u 0 0.5u
+  write legstress_B_rs_{$c}.raw
+  destroy all
+end
+
+* Rs with Cdl
+alterparam rf = 1e12
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  tran 0.5u 500u 0 0.5u
+  write legstress_B_rscdl_{$c}.raw
+  destroy all
+end
+rusage totalcputime
+.endc
+
+.end
