@@ -2,13 +2,14 @@
 # Makefile    netlists, layouts, checks and sign-off of genstack
 # ----------------------------------------------------------------------------
 
-PYTHON ?= python3
-CELLS  := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
-CONFIG := signoff/stimdrv.toml
+PYTHON  ?= python3
+CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
+SCHEMAS := adapt leg
+CONFIG  := signoff/stimdrv.toml
 
-.PHONY: all setup netlist gds check wells kitlvs peers signoff extract bench review test clean
+.PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells review test clean
 
-all: setup netlist gds check signoff
+all: setup netlist gds sim check signoff
 
 # ============================================================================
 # Setup
@@ -21,7 +22,7 @@ setup:
 # Views
 # ============================================================================
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMAS:%=build/netlist/%.spice)
 
 # Netlists are remade only when their schematic changes. gds always redraws,
 # because a patched generator must take effect in a fault's copy.
@@ -29,6 +30,16 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	bash xschem/netlist.sh $*
+
+build/netlist/leg.spice: xschem/stack_p4.sch xschem/stack_n4.sch xschem/adapt.sch \
+                         xschem/stack_p4.sym xschem/stack_n4.sym xschem/adapt.sym
+
+# The leg with the junctions of its wells: drawn for the stacks, planned for
+# adapt, whose electrode-side tub passes 9.9 V.
+sim: netlist wells
+	$(PYTHON) -m genstack junctions build/netlist/leg.spice leg \
+	    --drawn build/wells/stack_n4.wells.spice --drawn build/wells/stack_p4.wells.spice \
+	    --planned adapt --high EL --out build/sim/leg.spice
 
 gds: netlist
 	$(PYTHON) -m genstack build $(CELLS)
@@ -64,6 +75,15 @@ signoff: gds
 
 bench: extract wells
 	$(PYTHON) benches/stacks/run.py --netlist-dir build/extracted --out build/bench/stacks
+
+# The forced-electrode and ramp benches of the leg at tt with the well
+# junctions, which the sign-off cannot simulate (pending row
+# genstack:tool:junctions_in_benches).
+legwells: sim
+	$(PYTHON) benches/leg/standin.py benches/leg/legforced.sp build/sim/leg.spice \
+	    --corner tt --out build/legwells/forced -- benches/leg/post.py 'legforced_*.raw' --edges t_up,t_down
+	$(PYTHON) benches/leg/standin.py benches/leg/legramp.sp build/sim/leg.spice \
+	    --corner tt --out build/legwells/ramp -- benches/leg/post.py 'legramp_*.raw' --edges none
 
 review:
 	bash benches/review/run.sh

@@ -1,11 +1,11 @@
 ..
    ----------------------------------------------------------------------------
-   benches.rst    measured bench figures of the stacks
+   benches.rst    measured bench figures of the stacks and the leg
    ----------------------------------------------------------------------------
 
-=====================
-Stack Bench Figures
-=====================
+=============
+Bench Figures
+=============
 
 1 On-Resistance of the Stacks
 =============================
@@ -251,3 +251,175 @@ missing or garbled, when a port list differs from the schematic's, or when a
 check of Sections 1.3 and 3 fails. The tests in ``tests/test_bench_stacks.py``
 include one run of the on-resistance bench at tt on the extracted netlists, or
 on the schematic netlists when no extracted ones exist.
+
+4 One Leg
+=========
+
+4.1 Circuit
+-----------
+
+``leg`` joins ``stack_p4``, ``stack_n4`` and ``adapt``. N4 and P4 share one
+gate node B, N3 takes CN and P3 takes CP, and the gates of N2 and P2 sit on T1
+and T3. ``adapt`` holds B at min(T3, max(EL, T1)), CN at min(T2, max(EL, T1))
+and CP at max(T2, min(EL, T3)), within about one threshold in the middle of
+the range and at the taps at both ends. Every device of ``adapt`` stays within
+3 V of its neighbours, because no node of it is ever tied straight to a tap
+that lies 6 V away. Its devices are listed below.
+
+=======  ======  ==========================  ========================================
+device   kind    W / L (µm), fingers          function
+=======  ======  ==========================  ========================================
+MA       PMOS    20 / 0.5, 2                 joins B to CP above T2, gate on T2
+MB       NMOS    20 / 0.6, 2                 joins B to CN below T2, gate on T2
+MC       NMOS    20 / 0.6, 2                 CP to T3 once P23 of the PMOS stack rises
+MD       PMOS    20 / 0.5, 2                 CN to T1 once R23 of the replica falls
+ME       NMOS    10 / 0.6, 1                 CN to T2 while B is high
+MF       PMOS    10 / 0.5, 1                 CP to T2 while B is low
+R1..R4   NMOS    10 / 0.6, 1 each            an always-off stack from EL to GND
+=======  ======  ==========================  ========================================
+
+The replica R1 to R4 is a small stack with R1 held off, so its node R23 sits at
+min(EL, CN) whether or not the real NMOS stack conducts. The real stack's own
+node cannot serve, because it falls as soon as the stack carries current.
+``adapt`` draws no current from VCC, and in IDLE it draws none from the taps
+beyond leakage.
+
+4.2 Benches
+-----------
+
+Each bench instantiates two ``leg`` cells as an H-bridge with the thesis
+electrode model between the electrodes EA and EB. VCC, the taps at k x VCC / 4,
+VL at 3.0 V, the sink that stands in for ``dac3`` and ``disch``, and the switch
+drives are ideal sources of the bench (``benches/leg/hbridge.inc``). The drive
+edges take 0.5 ns. A period starts from a discharged pair with the cathodic
+phase at 10 µs, the anodic phase at 70 µs and the discharge from 130 µs to
+500 µs. The benches are listed below.
+
+=============  ==========================================================================
+bench          runs
+=============  ==========================================================================
+``legorder``   orders A and B, codes 1, 4, 6 and 7, thesis load with and without Rf
+``legstress``  order B, codes 0 to 7, thesis load, Rs = 3 kΩ alone and with Cdl
+``legforced``  every switch off, EA forced from 0 V to 12 V and back in 1 µs each
+``legramp``    VCC from 0 V to 12 V in 10 µs and 100 µs, VL before and after VCC
+``legsnk``     SNK swept under the conducting NMOS stack with EL at 2.09 V
+=============  ==========================================================================
+
+``benches/leg/post.py`` runs the device-stress measurement on every raw file
+and prints the worst pair per run and per drive edge, the electrode excursion
+past GND or VCC, the largest time step inside any drive edge, the
+one-period charge dQ through Rs (``--dq``), and the charge and peak current of
+each tap and the stack drops at code 6 (``--taps``). ``ngspice_s`` is the time
+that ngspice reports for the whole deck on one thread. The commands are these.
+
+.. code-block:: sh
+
+   signoff sim signoff/stimdrv.toml legorder --schematic --corner tt
+   signoff run signoff/stimdrv.toml --only spec
+
+The figures below come from ``signoff run signoff/stimdrv.toml --only spec``
+on the schematic on 2026-12-20, on commit 76f75b3 with the changes of this
+section, with ngspice-45. The sign-off simulator cannot load the kit's well
+junction models, so these runs leave the junctions out (pending row
+``genstack:tool:junctions_in_benches``). ``make legwells`` runs ``legforced``
+and ``legramp`` at tt with the junctions through ``benches/leg/standin.py``,
+on ``build/sim/leg.spice``, where ``genstack junctions`` has placed the
+junctions drawn for the stacks and planned for ``adapt``. The period benches
+stop in ngspice at their first 0.5 ns drive edge once the junctions are in.
+
+4.3 Edge Order
+--------------
+
+Order A switches both stacks first and lets the sink current alone time the
+phase, 200 ns after the stacks and 200 ns before they turn off. Order B
+switches the sink stack and the sink current first and the source stack
+200 ns later, and turns them off in the reverse order. The figures of both
+orders are given below. dQ is the charge through Rs from the start of the
+cathodic phase to the start of the discharge, thesis load.
+
+=========  ==========  ==========  ===========  ===========  ==========  ==========
+corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A dQ code 6 B
+=========  ==========  ==========  ===========  ===========  ==========  ==========
+tt         5.610 V     5.738 V     29.22 pC     -0.66 pC     22.35 pC    -5.55 pC
+ss_cold    5.871 V     5.928 V     28.92 pC     0.67 pC      25.81 pC    -2.51 pC
+ff_hot     5.587 V     5.699 V     30.27 pC     -0.85 pC     19.24 pC    -9.76 pC
+sf         5.603 V     5.751 V     29.08 pC     -0.67 pC     21.30 pC    -4.06 pC
+fs         5.617 V     5.721 V     29.34 pC     -0.70 pC     23.35 pC    -5.82 pC
+=========  ==========  ==========  ===========  ===========  ==========  ==========
+
+Without Rf dQ differs from the thesis load by less than 0.07 pC. The largest
+excursion of an electrode past a rail is 0.40 V to 0.47 V in order A and
+0.40 V to 0.51 V in order B. Order B is chosen. Its stress lies within 0.15 V of
+order A's at every corner, and its dQ is 0.85 pC or less at code 1 and 2.5 pC
+to 9.8 pC at code 6, against 19 pC to 30 pC for order A, which lifts the sink
+electrode to VCC through Cdl before the current starts, as review case T2
+predicted. Neither order keeps every
+device within 3.3 V (Section 4.5).
+
+4.4 Results
+-----------
+
+The figures of the leg's own rows are listed below, each at every corner, on
+the schematic. ``legstress`` at ff_hot gave no value, because ngspice stopped
+one of its 24 runs with a time step too small at 130.004 µs, the start of the
+discharge.
+
+=====================  =========  =========  =========  =========  =========  =========
+figure                 limit      tt         ss_cold    ff_hot     sf         fs
+=====================  =========  =========  =========  =========  =========  =========
+legstress stress       3.3 V      5.738 V    5.928 V    (none)     5.751 V    5.721 V
+legforced stress       3.3 V      3.243 V    3.307 V    3.215 V    3.243 V    3.214 V
+legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.000 V    3.000 V
+electrode excursion    0.3 V      0.455 V    0.511 V    (none)     0.470 V    0.441 V
+SNK ceiling            1.1 V min  1.599 V    1.590 V    1.609 V    1.570 V    1.627 V
+edge step              0.5 ns     0.150 ns   0.138 ns   (none)     0.153 ns   0.171 ns
+=====================  =========  =========  =========  =========  =========  =========
+
+At code 6 into the thesis load the PMOS stack drops 0.20 V (tt) to 0.23 V
+(ss_cold) at mid-phase. EB minus SNK reads 1.36 V to 1.65 V, because the ideal
+sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
+current and sits at its ceiling. Over one period at code 6 the taps take
+charges of -7.4 pC to -6.8 pC (T1), 1.4 pC to 2.4 pC (T2) and 5.2 pC to
+7.3 pC (T3), with peaks of 15.6 mA to 17.1 mA, 6.5 mA to 6.7 mA and 9.8 mA
+to 12.3 mA at the 0.5 ns drive edges. ``ngspice_s`` was 50 s to 60 s for
+``legstress``, 27 s to 34 s for ``legorder``, 20 s to 24 s for ``legforced``
+and 6 s to 8 s for ``legramp`` per corner. The whole spec group took 88 s of
+wall time on 8 cores.
+
+4.5 Misses
+----------
+
+The cases past their limits are listed below. The leg's rows are stretch rows
+of ``signoff/stimdrv.toml``, because the locked pending list takes no new row,
+and every case below stands in the pending row ``genstack:cell:leg:stress``.
+
+============================  ======================  ================================================
+case                          worst                   device, time and cause
+============================  ======================  ================================================
+source stack turns on         5.93 V (ss_cold)        P3 or P4 of the source leg, 200 ns after the
+                                                      phase edge, when P1 turns on with its electrode
+                                                      near 0 V and the sink current already flowing
+forced electrode falls        3.307 V (ss_cold)       P4 of the idle leg at 7.0 µs, the end of the
+                                                      fall, while its nodes still leak down
+electrode excursion           0.51 V (ss_cold)        the sink electrode at the anodic start, lifted by
+                                                      the charge on Cdl (review case T1)
+legstress at ff_hot           no value                ngspice stops one run at the start of the
+                                                      discharge
+forced, with junctions (tt)   4.15 V                  R1 of the replica, drain to gate at 3.0 µs: the
+                                                      junction of R2's tub couples R12 up with the
+                                                      electrode
+============================  ======================  ================================================
+
+With the junctions, ``legramp`` gives 3.097 V (P1, gate to drain) against
+3.000 V without them (``make legwells`` on 2026-12-20, same commit).
+
+The first miss is the leg study's finding L1 (``doc/design_review.rst``). A
+stack that conducts while its electrode sits at the far rail puts the
+threshold-plus-overdrive VGS(I) of its devices on top of the 3.0 V level,
+because ``adapt`` holds the gates at the taps there. A PMOS stack carrying
+current with EA near 0 V rests P4's source at T1 + VSG, and an NMOS stack
+carrying current with EB near 12 V rests N4's source at T3 - VGS. Order B puts
+the source stack on at 0 V with the full sink current, order A puts the sink
+stack on at 12 V as the current rises. The relation is static, so by
+analysis both orders fail by about VGS(I) minus 0.3 V at any drive speed, and
+the 0.5 ns drives add the overshoot measured above.

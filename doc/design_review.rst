@@ -419,3 +419,56 @@ out of time, when the log holds an error line, and when a deck prints no
 figure or a figure that is not a number. The figures of Sections 2.3 and 2.4
 come from the run of 2026-12-20 with ngspice-45, which exited with 0. No
 other corner was run, and neither deck is part of the sign-off configuration.
+
+4 Leg Study
+===========
+
+The leg with ``adapt`` now exists as a schematic, with its benches
+(``doc/benches.rst``, Section 4). The runs that now cover the findings of the
+first two reviews and the changed plan are listed below with their state on
+the schematic at every corner.
+
+========  ===================================================  =========================================
+finding   run                                                  state on the schematic
+========  ===================================================  =========================================
+R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (5.93 V, finding L1)
+R2        ``legforced``, ``legstress``                         off stacks rest at 3.00 V a device
+R3        ``legforced``                                        3.21 V to 3.31 V, unmet at ss_cold by 7 mV
+R5        ``legorder``, ``legstress`` with 0.5 ns drives       unmet at the source turn-on (L1)
+R6        ``legramp``, 10 µs and 100 µs, VL early and late     met, 3.00 V at every corner
+S3        ``legforced``, ``legstress`` in IDLE                 off stacks 3.00 V a device, met
+M1        ``legstress`` at code 6                              PMOS stack drops 0.20 V to 0.23 V, met
+T1        ``legorder``, ``legstress`` excursion                0.40 V to 0.51 V past a rail, unmet
+T2        ``legorder`` dQ                                      order A 19 pC to 30 pC, order B 9.8 pC
+                                                               or less, order B chosen
+T5        ``legsnk``                                           SNK ceiling 1.57 V to 1.63 V, met
+========  ===================================================  =========================================
+
+S5 waits for the shifters, which time both phases through one path.
+
+The leg study found one more case, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix to be reviewed
+     - covered by
+   * - L1
+     - A stack that carries current while its electrode sits at the far
+       rail rests its outer device's source one VGS(I) from the tap that
+       ``adapt`` holds its gate on, so that device sees the 3.0 V level plus
+       VGS(I). The source stack turns on with its electrode near 0 V in order
+       B and the sink stack with its electrode near 12 V in order A, so every
+       order puts 3.5 V or more on one device. With 0.5 ns drives the worst
+       figure is 5.93 V on P3 of the source leg at ss_cold.
+     - blocks rows 3 and 3a
+     - Either park both electrodes near T2 between the phases, so that every
+       conducting transition starts in the range where ``adapt`` tracks the
+       electrode, or shift the gates of a conducting stack by the VGS of a
+       replica that carries a scaled copy of the sink current. Either changes
+       the plan and is reviewed before it is built.
+     - ``legorder``, ``legstress``

@@ -46,7 +46,7 @@ needs.
 
 ## 3 Cells
 
-The table lists the cells built so far.
+The table lists the cells built so far. `adapt` and `leg` exist as schematics only.
 
 | cell         | contents                                                           |
 |--------------|--------------------------------------------------------------------|
@@ -55,6 +55,8 @@ The table lists the cells built so far.
 | `guard_nmos` | one hv NMOS in the substrate inside a p-tap guard ring             |
 | `stack_n4`   | four isolated hv NMOS in series, N1 at SNK to N4 at the electrode  |
 | `stack_p4`   | four hv PMOS in series, P1 at VCC to P4 at the electrode           |
+| `adapt`      | middle gates of one leg from its electrode and the taps (schematic) |
+| `leg`        | one H-bridge leg: `stack_p4`, `stack_n4` and `adapt` (schematic)   |
 
 ## 4 Make Targets
 
@@ -67,8 +69,10 @@ The table lists the cells built so far.
 | `wells`   | the isolated-well check, and the well junctions into `build/wells/` |
 | `kitlvs`  | the PDK's KLayout LVS (`run_lvs.py`) of every cell into `build/kitlvs/` |
 | `peers`   | peer comparison with the kit's nmosHV and pmosHV into `doc/peers.rst` |
+| `sim`     | the leg's netlist with the junctions of its wells into `build/sim/` |
 | `extract` | `signoff extract` of every cell into `build/extracted/`             |
 | `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
+| `legwells`| the leg's forced and ramp benches at tt with well junctions      |
 | `review`  | the stand-in decks of the design review (ngspice, tt)               |
 | `signoff` | `signoff run signoff/stimdrv.toml`                                  |
 | `test`    | pytest                                                              |
@@ -85,3 +89,4 @@ The documents in `doc/` are listed below.
 | `wells.rst`          | the isolated-well check and the well junction netlists      |
 | `kitlvs.rst`         | the kit's KLayout LVS, its pass line and the pins it compares |
 | `peers.rst`          | genstack's hv devices against the kit's PCells (generated)  |
+| `stress.rst`         | the device-stress measurement of a bench run                |
