@@ -318,8 +318,8 @@ that ngspice reports for the whole deck on one thread. The commands are these.
    signoff run signoff/stimdrv.toml --only spec
 
 The figures below come from ``signoff run signoff/stimdrv.toml --only spec``
-on the schematic on 2026-12-20, on commit 76f75b3 with the changes of this
-section, with ngspice-45. The sign-off simulator cannot load the kit's well
+on the schematic on 2026-12-20 (the run of the commit that last changed this
+section), with ngspice-45. The sign-off simulator cannot load the kit's well
 junction models, so these runs leave the junctions out (pending row
 ``genstack:tool:junctions_in_benches``). ``make legwells`` runs ``legforced``
 and ``legramp`` at tt with the junctions through ``benches/leg/standin.py``,
@@ -348,7 +348,7 @@ fs         5.617 V     5.721 V     29.34 pC     -0.70 pC     23.35 pC    -5.82 p
 =========  ==========  ==========  ===========  ===========  ==========  ==========
 
 Without Rf dQ differs from the thesis load by less than 0.07 pC. The largest
-excursion of an electrode past a rail is 0.40 V to 0.47 V in order A and
+excursion of an electrode past a rail is 0.36 V to 0.47 V in order A and
 0.40 V to 0.51 V in order B. Order B is chosen. Its stress lies within 0.15 V of
 order A's at every corner, and its dQ is 0.85 pC or less at code 1 and 2.5 pC
 to 9.8 pC at code 6, against 19 pC to 30 pC for order A, which lifts the sink
@@ -360,31 +360,32 @@ device within 3.3 V (Section 4.5).
 -----------
 
 The figures of the leg's own rows are listed below, each at every corner, on
-the schematic. ``legstress`` at ff_hot gave no value, because ngspice stopped
-one of its 24 runs with a time step too small at 130.004 µs, the start of the
-discharge.
+the schematic. ``legstress`` steps at 0.3 µs at the most between the edges,
+because at 0.5 µs ngspice stopped one of its runs at ff_hot with a time step
+too small at the start of the discharge.
 
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-legstress stress       3.3 V      5.738 V    5.928 V    (none)     5.751 V    5.721 V
+legstress stress       3.3 V      5.738 V    5.928 V    5.699 V    5.751 V    5.721 V
 legforced stress       3.3 V      3.243 V    3.307 V    3.215 V    3.243 V    3.214 V
 legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.000 V    3.000 V
-electrode excursion    0.3 V      0.455 V    0.511 V    (none)     0.470 V    0.441 V
+electrode excursion    0.3 V      0.455 V    0.511 V    0.395 V    0.470 V    0.441 V
 SNK ceiling            1.1 V min  1.599 V    1.590 V    1.609 V    1.570 V    1.627 V
-edge step              0.5 ns     0.150 ns   0.138 ns   (none)     0.153 ns   0.171 ns
+edge step              0.5 ns     0.142 ns   0.138 ns   0.151 ns   0.153 ns   0.145 ns
 =====================  =========  =========  =========  =========  =========  =========
 
-At code 6 into the thesis load the PMOS stack drops 0.20 V (tt) to 0.23 V
-(ss_cold) at mid-phase. EB minus SNK reads 1.36 V to 1.65 V, because the ideal
+At code 6 into the thesis load the PMOS stack drops 0.19 V (ff_hot) to 0.23 V
+(ss_cold) at mid-phase. EB minus SNK reads 1.35 V to 1.65 V, because the ideal
 sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
 current and sits at its ceiling. Over one period at code 6 the taps take
 charges of -7.4 pC to -6.8 pC (T1), 1.4 pC to 2.4 pC (T2) and 5.2 pC to
 7.3 pC (T3), with peaks of 15.6 mA to 17.1 mA, 6.5 mA to 6.7 mA and 9.8 mA
-to 12.3 mA at the 0.5 ns drive edges. ``ngspice_s`` was 50 s to 60 s for
+to 12.3 mA at the 0.5 ns drive edges. ``ngspice_s`` was 43 s to 53 s for
 ``legstress``, 27 s to 34 s for ``legorder``, 20 s to 24 s for ``legforced``
-and 6 s to 8 s for ``legramp`` per corner. The whole spec group took 88 s of
-wall time on 8 cores.
+and 6 s to 8 s for ``legramp`` per corner. The whole spec group took 65 s of
+wall time on 8 cores, and ``.ci/run`` pinned to two cores took 9 minutes in
+all.
 
 4.5 Misses
 ----------
@@ -403,15 +404,14 @@ forced electrode falls        3.307 V (ss_cold)       P4 of the idle leg at 7.0 
                                                       fall, while its nodes still leak down
 electrode excursion           0.51 V (ss_cold)        the sink electrode at the anodic start, lifted by
                                                       the charge on Cdl (review case T1)
-legstress at ff_hot           no value                ngspice stops one run at the start of the
-                                                      discharge
 forced, with junctions (tt)   4.15 V                  R1 of the replica, drain to gate at 3.0 µs: the
                                                       junction of R2's tub couples R12 up with the
                                                       electrode
 ============================  ======================  ================================================
 
 With the junctions, ``legramp`` gives 3.097 V (P1, gate to drain) against
-3.000 V without them (``make legwells`` on 2026-12-20, same commit).
+3.000 V without them (``make legwells`` on 2026-12-20, same commit as the
+table).
 
 The first miss is the leg study's finding L1 (``doc/design_review.rst``). A
 stack that conducts while its electrode sits at the far rail puts the

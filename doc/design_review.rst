@@ -432,12 +432,12 @@ the schematic at every corner.
 finding   run                                                  state on the schematic
 ========  ===================================================  =========================================
 R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (5.93 V, finding L1)
-R2        ``legforced``, ``legstress``                         off stacks rest at 3.00 V a device
+R2        ``legramp``, ``legforced``                           off stacks rest at 3.00 V a device
 R3        ``legforced``                                        3.21 V to 3.31 V, unmet at ss_cold by 7 mV
 R5        ``legorder``, ``legstress`` with 0.5 ns drives       unmet at the source turn-on (L1)
 R6        ``legramp``, 10 µs and 100 µs, VL early and late     met, 3.00 V at every corner
-S3        ``legforced``, ``legstress`` in IDLE                 off stacks 3.00 V a device, met
-M1        ``legstress`` at code 6                              PMOS stack drops 0.20 V to 0.23 V, met
+S3        ``legramp``, ``legforced``                           off stacks 3.00 V a device, met
+M1        ``legstress`` at code 6                              PMOS stack drops 0.19 V to 0.23 V, met
 T1        ``legorder``, ``legstress`` excursion                0.40 V to 0.51 V past a rail, unmet
 T2        ``legorder`` dQ                                      order A 19 pC to 30 pC, order B 9.8 pC
                                                                or less, order B chosen

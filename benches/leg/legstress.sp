@@ -29,7 +29,7 @@ set num_threads = 1
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
-  tran 0.5u 500u 0 0.5u
+  tran 0.3u 500u 0 0.3u
   write legstress_B_thesis_{$c}.raw
   destroy all
 end
@@ -40,7 +40,7 @@ alterparam rf = 1m
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
-  tran 0.5u 500u 0 0.5u
+  tran 0.3u 500u 0 0.3u
   write legstress_B_rs_{$c}.raw
   destroy all
 end
@@ -50,7 +50,7 @@ alterparam rf = 1e12
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
-  tran 0.5u 500u 0 0.5u
+  tran 0.3u 500u 0 0.3u
   write legstress_B_rscdl_{$c}.raw
   destroy all
 end
