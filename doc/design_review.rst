@@ -455,7 +455,7 @@ The leg study found one more case, listed below.
    * - id
      - failing case
      - severity
-     - fix to be reviewed
+     - proposed fix
      - covered by
    * - L1
      - A stack that carries current while its electrode sits at the far
@@ -469,6 +469,7 @@ The leg study found one more case, listed below.
      - Either park both electrodes near T2 between the phases, so that every
        conducting transition starts in the range where ``adapt`` tracks the
        electrode, or shift the gates of a conducting stack by the VGS of a
-       replica that carries a scaled copy of the sink current. Either changes
-       the plan and is reviewed before it is built.
+       replica that carries a scaled copy of the sink current. Either one
+       changes the architecture and goes to a design review before it is
+       built.
      - ``legorder``, ``legstress``
