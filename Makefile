@@ -3,8 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
-SCHEMAS := adapt leg
+CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg
 CONFIG  := signoff/stimdrv.toml
 
 .PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells review test clean
@@ -22,7 +21,7 @@ setup:
 # Views
 # ============================================================================
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMAS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 # Netlists are remade only when their schematic changes. gds always redraws,
 # because a patched generator must take effect in a fault's copy.
@@ -55,9 +54,15 @@ extract: gds
 check: wells
 	$(PYTHON) -m genstack.checks rings build/gds
 
+# Junction fragments are written for the cells whose well nets are all ports;
+# adapt's replica nodes are inside the cell, so make sim plans its junctions
+# from the same generator, and the leg's come from its cells.
+FLAT := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
+
 wells: gds
-	$(PYTHON) -m genstack.checks wells build/gds $(CELLS) --substrate guard_nmos \
+	$(PYTHON) -m genstack.checks wells build/gds $(FLAT) --substrate guard_nmos \
 	    --netlists build/netlist --spice build/wells
+	$(PYTHON) -m genstack.checks wells build/gds adapt leg
 
 kitlvs: gds
 	$(PYTHON) -m genstack.checks kitlvs --gds build/gds --netlists build/netlist \

@@ -78,12 +78,23 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Call:
+    """An instance of another subcircuit of the same file: a placed cell."""
+
+    name: str
+    cell: str
+    nets: tuple
+    line: int
+
+
+@dataclass(frozen=True)
 class Subcircuit:
     name: str
     ports: tuple
     instances: tuple
     path: str
     line: int
+    calls: tuple = ()
 
     def instance(self, name):
         for instance in self.instances:
@@ -287,6 +298,7 @@ def read_subckt(path, cell):
 
     found = None
     current = None
+    defined = {}
     last_line = len(text.splitlines())
     for number, line in logical_lines(path, text):
         tokens = split_tokens(line)
@@ -323,6 +335,7 @@ def read_subckt(path, cell):
                 raise NetlistError(path, number, f"'{line}' does not close .subckt {current['name']}")
             if current["name"].lower() == cell.lower():
                 found = current
+            defined[current["name"].lower()] = current
             current = None
             continue
 
@@ -333,19 +346,32 @@ def read_subckt(path, cell):
         if not keyword[0].isalpha():
             raise NetlistError(path, number, f"cannot parse '{line}'")
         if current["name"].lower() == cell.lower():
-            instance = parse_instance(path, number, tokens)
-            if any(other.name.lower() == instance.name.lower() for other in current["instances"]):
+            positional = [token for token in tokens if "=" not in token]
+            if len(positional) == len(tokens) and tokens[0][0].lower() == "x" and tokens[-1].lower() not in KIT_MOS_MODELS:
+                instance = Call(name=tokens[0][1:], cell=tokens[-1], nets=tuple(tokens[1:-1]), line=number)
+            else:
+                instance = parse_instance(path, number, tokens)
+            every = current["instances"] + current.setdefault("calls", [])
+            if any(other.name.lower() == instance.name.lower() for other in every):
                 raise NetlistError(path, number, f"instance {instance.name} appears twice")
-            current["instances"].append(instance)
+            current["calls" if isinstance(instance, Call) else "instances"].append(instance)
 
     if current is not None:
         raise NetlistError(path, current["line"], f".subckt {current['name']} has no .ends")
     if found is None:
         raise NetlistError(path, last_line, f"no .subckt {cell} up to this line")
+    for call in found.get("calls", []):
+        callee = defined.get(call.cell.lower())
+        if callee is None:
+            raise NetlistError(path, call.line, f"unsupported instance '{call.name}' (model '{call.cell}')")
+        if len(call.nets) != len(callee["ports"]):
+            raise NetlistError(path, call.line, f"{call.name} has {len(call.nets)} nets, "
+                                                f".subckt {callee['name']} has {len(callee['ports'])} ports")
     return Subcircuit(
         name=found["name"],
         ports=tuple(found["ports"]),
         instances=tuple(found["instances"]),
         path=str(path),
         line=found["line"],
+        calls=tuple(found.get("calls", [])),
     )

@@ -114,15 +114,15 @@ def draw(instances, plan, substrate, well=None, guards=()):
     # ports at the edge
     first, last = placed[0].source.moved(frames[0], 0), placed[-1].drain.moved(frames[-1], 0)
     art.box(tech.METAL2, edge.left, first.bottom, first.right, first.top)
-    pin(art, instances[0].s, tech.METAL2, db.Box(edge.left, first.bottom, ring.left, first.top))
+    pin(art, instances[0].s, tech.METAL2, db.Box(edge.left, first.bottom, ring.left, first.top), "W")
     art.box(tech.METAL2, last.left, last.bottom, edge.right, last.top)
-    pin(art, instances[-1].d, tech.METAL2, db.Box(ring.right, last.bottom, edge.right, last.top))
+    pin(art, instances[-1].d, tech.METAL2, db.Box(ring.right, last.bottom, edge.right, last.top), "E")
     for one, dx, instance in zip(placed, frames, instances):
         gate = one.gate.moved(dx, 0)
         art.box(tech.METAL2, gate.left, gate.bottom, gate.right, edge.top)
-        pin(art, instance.g, tech.METAL2, db.Box(gate.left, ring.top, gate.right, edge.top))
+        pin(art, instance.g, tech.METAL2, db.Box(gate.left, ring.top, gate.right, edge.top), "N")
     for net, layer, box in tie_pins:
-        pin(art, net, layer, box)
+        pin(art, net, layer, box, "W")
     art.add(tech.BOUNDARY, edge)
     return art
 

@@ -26,6 +26,10 @@ METAL1_TEXT = (8, 25)
 METAL2      = (10, 0)
 METAL2_PIN  = (10, 2)
 METAL2_TEXT = (10, 25)
+VIA2        = (29, 0)
+METAL3      = (30, 0)
+METAL3_PIN  = (30, 2)
+METAL3_TEXT = (30, 25)
 PSD         = (14, 0)
 VIA1        = (19, 0)
 NWELL       = (31, 0)
@@ -39,6 +43,7 @@ LAYER_NAMES = {
     ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", NSD: "nSD",
     METAL1: "Metal1", METAL1_PIN: "Metal1.pin", METAL1_TEXT: "Metal1.text",
     METAL2: "Metal2", METAL2_PIN: "Metal2.pin", METAL2_TEXT: "Metal2.text",
+    VIA2: "Via2", METAL3: "Metal3", METAL3_PIN: "Metal3.pin", METAL3_TEXT: "Metal3.text",
     PSD: "pSD", VIA1: "Via1", NWELL: "NWell", NBULAY: "nBuLay",
     THICKGATEOX: "ThickGateOx", PWELL_BLOCK: "PWell.block", TEXT: "TEXT",
     BOUNDARY: "prBoundary",
@@ -106,26 +111,50 @@ CNT_F  = 110
 M1_A   = 160
 M1_B   = 180
 M1_C1  = 50
+M1_D   = 90000        # nm2, least area
 M1_E   = 220
 M1_F   = 600
 
 # Via1
 V1_A   = 190
 V1_B   = 220
+V1_B1  = 290
 V1_C   = 10
 V1_C1  = 50
 
-# Metal2 (the Mn rules)
+# Via2 (the Vn rules)
+VN_A   = 190
+VN_B   = 220
+VN_B1  = 290
+VN_C   = 5
+VN_C1  = 50
+
+# Metal2 and Metal3 (the Mn rules)
 MN_A   = 200
 MN_B   = 210
 MN_C   = 5
 MN_C1  = 50
+MN_D   = 144000       # nm2, least area
 MN_E   = 240
 MN_F   = 600
 
 # Latch-up
 LU_B   = 20000
 LU_D1  = 6000
+
+
+# ============================================================================
+# Current density (SG13G2 Process Specification, Section 2.15)
+# ============================================================================
+
+# DC limits for 11 years at 105 degC. A line up to NARROW nm wide may carry
+# the fixed current; a wider one carries its density times its width.
+CURRENT = {
+    METAL1: {"narrow": 360, "fixed_ma": 0.36, "ma_per_um": 1.0},
+    METAL2: {"narrow": 300, "fixed_ma": 0.6,  "ma_per_um": 2.0},
+    METAL3: {"narrow": 300, "fixed_ma": 0.6,  "ma_per_um": 2.0},
+}
+CUT_CURRENT_MA = {CONT: 0.3, VIA1: 0.4, VIA2: 0.4}
 
 
 # ============================================================================

@@ -10,24 +10,39 @@ import klayout.db as db
 from . import tech
 
 
+CUT_LAYERS = (tech.CONT, tech.VIA1, tech.VIA2)
+
+
+def fill_cell(layout, cell, art, made):
+    """Write a shape set into a cell; each placed cell is written once and referenced."""
+    for layer, region in sorted(art.regions.items()):
+        index = layout.layer(*layer)
+        merged = region.merged() if layer not in CUT_LAYERS else region
+        cell.shapes(index).insert(merged)
+    for label in art.labels:
+        cell.shapes(layout.layer(*label.layer)).insert(db.Text(label.text, label.x, label.y))
+    for instance in art.instances:
+        child = made.get(instance.cell)
+        if child is None:
+            child = layout.create_cell(instance.cell)
+            made[instance.cell] = child
+            fill_cell(layout, child, instance.art, made)
+        cell.insert(db.CellInstArray(child.cell_index(), instance.trans))
+
+
 def layout_of(art, cell_name):
     layout = db.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell(cell_name)
-    for layer, region in sorted(art.regions.items()):
-        index = layout.layer(*layer)
-        merged = region.merged() if layer not in (tech.CONT, tech.VIA1) else region
-        cell.shapes(index).insert(merged)
-    for label in art.labels:
-        cell.shapes(layout.layer(*label.layer)).insert(db.Text(label.text, label.x, label.y))
+    fill_cell(layout, cell, art, {cell_name: cell})
     return layout, cell
 
 
 def off_grid(art):
-    """Shapes with a vertex off the 5 nm grid; the writer refuses them."""
+    """Shapes with a vertex off the 5 nm grid, placed cells included; the writer refuses them."""
     bad = []
-    for layer, region in art.regions.items():
-        for polygon in region.each():
+    for layer in art.layers():
+        for polygon in art.flat(layer).each():
             if any(point.x % tech.GRID or point.y % tech.GRID for point in polygon.each_point_hull()):
                 bad.append((layer, polygon.bbox()))
     return bad

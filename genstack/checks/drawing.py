@@ -14,8 +14,8 @@ class InputError(Exception):
 
 
 # Layers joined into nets: diffusion outside the gates, poly, contacts, metal
-CONDUCTORS = (tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2)
-TEXTS      = {tech.METAL1: tech.METAL1_TEXT, tech.METAL2: tech.METAL2_TEXT}
+CONDUCTORS = (tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3)
+TEXTS      = {tech.METAL1: tech.METAL1_TEXT, tech.METAL2: tech.METAL2_TEXT, tech.METAL3: tech.METAL3_TEXT}
 
 
 def load(gds_path, cell_name):
@@ -44,9 +44,27 @@ def region(layout, cell, layer):
 
 
 class Nets:
-    """Connectivity from diffusion through contacts and vias to Metal2, named by the metal labels."""
+    """Connectivity from diffusion through contacts and vias to Metal3, named by the metal labels."""
 
     def __init__(self, layout, cell):
+        # A flat copy, so that every net is one net of the whole cell. A placed
+        # library cell (one with its own prBoundary) names nets in its own
+        # terms, which its parent may join or rename, so its labels and those
+        # of the cells inside it are left out.
+        layout = layout.dup()
+        cell = layout.cell(cell.name)
+        boundary = layout.find_layer(*tech.BOUNDARY)
+        placed = set()
+        if boundary is not None:
+            for child in cell.called_cells():
+                if not layout.cell(child).shapes(boundary).is_empty():
+                    placed |= {child} | set(layout.cell(child).called_cells())
+        for text in TEXTS.values():
+            index = layout.find_layer(*text)
+            if index is not None:
+                for child in placed:
+                    layout.cell(child).shapes(index).clear()
+        cell.flatten(-1, True)
         self.dbu = layout.dbu
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         l2n.threads = 1
@@ -66,6 +84,8 @@ class Nets:
         l2n.connect(layers[tech.CONT], layers[tech.METAL1])
         l2n.connect(layers[tech.METAL1], layers[tech.VIA1])
         l2n.connect(layers[tech.VIA1], layers[tech.METAL2])
+        l2n.connect(layers[tech.METAL2], layers[tech.VIA2])
+        l2n.connect(layers[tech.VIA2], layers[tech.METAL3])
         for metal, text in TEXTS.items():
             index = layout.find_layer(*text)
             if index is not None:
@@ -81,3 +101,17 @@ class Nets:
         if net is None:
             return None
         return net.name or "?"
+
+    def names(self):
+        """Every name that a label gives a net, in lower case; a net with two labels gives both."""
+        found = set()
+        for circuit in self.l2n.netlist().each_circuit():
+            for net in circuit.each_net():
+                if net.name:
+                    found |= {name.lower() for name in net.name.split(",")}
+        return found
+
+    def identity(self, point):
+        """The extracted net at a point of Metal1 in nm, named or not, as a number; None for no metal."""
+        net = self.l2n.probe_net(self.metal1, db.DPoint(point.x * tech.DBU, point.y * tech.DBU))
+        return None if net is None else net.cluster_id

@@ -61,17 +61,19 @@ def finger_width(instance, path):
     return f"{(width_nm / 1000).normalize():f}u"
 
 
-def write_kit_netlist(source, cell, target):
-    """Rewrite the xschem netlist of `cell` with one M line per finger."""
+def kit_lines(source, cell, written):
+    """The subcircuit of `cell` with one M line per finger, after those of the cells it places."""
     try:
         subckt = read_subckt(source, cell)
     except NetlistError as error:
         raise InputError(str(error)) from None
-    if not subckt.instances:
+    if not subckt.instances and not subckt.calls:
         raise InputError(f"{source}: .subckt {cell} has no device for the kit's LVS to compare")
-
-    lines = [f"* {subckt.name} for the kit's LVS reader, one device per finger",
-             f".subckt {subckt.name} {' '.join(subckt.ports)}"]
+    lines = []
+    for call in subckt.calls:
+        if call.cell.lower() not in written:
+            lines += kit_lines(source, call.cell, written)
+    lines += [f".subckt {subckt.name} {' '.join(subckt.ports)}"]
     for instance in subckt.instances:
         width = finger_width(instance, source)
         length = decimal_text(instance.l)
@@ -80,15 +82,21 @@ def write_kit_netlist(source, cell, target):
         nets = " ".join(instance.nets)
         for index in range(1, instance.fingers * instance.m + 1):
             lines.append(f"M{instance.name}_{index} {nets} {instance.model} w={width} l={length}u")
-    lines += [f".ends {subckt.name}", ".end"]
+    for call in subckt.calls:
+        lines.append(f"X{call.name} {' '.join(call.nets)} {call.cell}")
+    lines.append(f".ends {subckt.name}")
+    written.add(cell.lower())
+    return lines
 
+
+def write_kit_netlist(source, cell, target):
+    """Rewrite the xschem netlist of `cell` with one M line per finger, placed cells first."""
+    lines = [f"* {cell} for the kit's LVS reader, one device per finger"]
+    lines += kit_lines(source, cell, set())
+    lines.append(".end")
     Path(target).write_text("\n".join(lines) + "\n")
-    return subckt
+    return read_subckt(source, cell)
 
-
-# ============================================================================
-# Run results
-# ============================================================================
 
 def read_verdict(log_path):
     """(passed, reason) from the layout log that run_lvs.py had klayout write."""

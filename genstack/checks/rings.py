@@ -244,9 +244,19 @@ def device_names(devices, listed):
     return sorted(names)
 
 
-def compare_list(ring, tie, report, listed):
+def compare_list(ring, tie, report, listed, unnamed=None):
+    """What differs between a listed ring and the tap drawn at its place.
+
+    A ring listed on a net that no label of the cell names (a net inside the
+    cell, or one inside a placed cell) is held to its list by identity instead:
+    unnamed collects the extracted net of each such ring under its listed net.
+    Net names compare without case, as in SPICE.
+    """
     problems = []
-    if tie.net != ring.net:
+    labelled = ring.net.lower() in report.net_names
+    if not labelled and tie.net == wells.UNNAMED and unnamed is not None and tie.net_id is not None:
+        unnamed.setdefault(ring.net, {}).setdefault(tie.net_id, []).append(ring.name)
+    elif (tie.net or "").lower() != ring.net.lower():
         problems.append(f"drawn on net {tie.net}, listed on {ring.net}")
     inside = [device for device in report.devices if encloses(tie.shape, device.box)]
     drawn = device_names(inside, listed)
@@ -292,6 +302,7 @@ def check(gds_path, cell, sidecar_path):
 
     # every tap in the drawing, named by its list entry where one matches
     matched = set()
+    unnamed = {}
     for tie in sorted(report.ties, key=lambda tie: (tie.box.left, tie.box.bottom)):
         ring = next((ring for ring in entries if ring.box == tie.box and ring.kind == tie.kind), None)
         problems = ring_problems(tie, report.layers)
@@ -301,14 +312,30 @@ def check(gds_path, cell, sidecar_path):
         else:
             name = ring.name
             matched.add(ring.name)
-            problems += compare_list(ring, tie, report, listed)
+            problems += compare_list(ring, tie, report, listed, unnamed)
         findings.append(Finding(cell, name, not problems, "; ".join(problems) or "closed"))
     for ring in entries:
         if ring.name not in matched:
             findings.append(Finding(cell, ring.name, False, f"listed {ring.kind} ring at {where(ring.box)} is not in the drawing"))
 
+    findings += identity_findings(cell, unnamed)
     for name, problem in expected_problems(report):
         findings.append(Finding(cell, name, False, problem))
+    return findings
+
+
+def identity_findings(cell, unnamed):
+    """Rings listed on one net must be drawn on one net, and rings listed on two nets on two."""
+    findings = []
+    owner = {}
+    for net, drawn in sorted(unnamed.items()):
+        if len(drawn) > 1:
+            rings = " and ".join(", ".join(sorted(names)) for names in drawn.values())
+            findings.append(Finding(cell, net, False, f"rings listed on {net} lie on {len(drawn)} drawn nets: {rings}"))
+        for identity, names in drawn.items():
+            if identity in owner and owner[identity] != net:
+                findings.append(Finding(cell, net, False, f"rings listed on {owner[identity]} and on {net} are drawn on one net"))
+            owner.setdefault(identity, net)
     return findings
 
 

@@ -35,6 +35,7 @@ class Tie:
     contacts: int
     net: str             # None where no Metal1 covers a contact
     shape: db.Polygon = dataclasses.field(default=None, repr=False)
+    net_id: int = None   # the extracted net, named or not
 
 
 @dataclasses.dataclass
@@ -70,6 +71,7 @@ class Report:
     devices: list = dataclasses.field(default_factory=list)
     ties: list = dataclasses.field(default_factory=list)
     layers: dict = dataclasses.field(default_factory=dict, repr=False)
+    net_names: set = dataclasses.field(default_factory=set, repr=False)   # every labelled net, lower case
 
 
 def tie_net(ties):
@@ -132,12 +134,13 @@ def read(gds_path, cell_name):
             continue
         kind = "ptap" if not doped.is_empty() else "ntap"
         cuts = layers[tech.CONT] & shape
-        net = None
+        net = net_id = None
         for contact in cuts.each():
             if inside(contact, layers[tech.METAL1]):
                 net = nets.on_metal1(centre_of(contact))
+                net_id = nets.identity(centre_of(contact))
                 break
-        ties.append(Tie(kind, polygon.bbox(), cuts.count(), net, polygon))
+        ties.append(Tie(kind, polygon.bbox(), cuts.count(), net, polygon, net_id))
 
     # NWells and tubs: a tub is the hole of an NWell ring that nBuLay covers
     wells = []
@@ -204,7 +207,7 @@ def read(gds_path, cell_name):
         counts[well.kind] = counts.get(well.kind, 0) + 1
         well.name = f"{well.kind}{counts[well.kind]}"
     substrate.name = "substrate"
-    return Report(cell_name, wells + [substrate], problems, devices, ties, layers)
+    return Report(cell_name, wells + [substrate], problems, devices, ties, layers, nets.names())
 
 
 # ============================================================================
