@@ -67,6 +67,9 @@ def instances(block, subcircuit, source):
     return [found[name] for name in block.devices]
 
 
+BLOCKS = Path(__file__).resolve().parents[1] / "blocks"
+
+
 class Library:
     """The cells of the library, each drawn once from its description and its own netlist."""
 
@@ -90,7 +93,7 @@ class Library:
 def draw(block, netlist_path, library=None):
     if isinstance(block, Composed):
         if library is None:
-            library = Library("blocks", Path(netlist_path).parent)
+            library = Library(BLOCKS, Path(netlist_path).parent)
         return compose(block, netlist_path, library)
     subcircuit = netlist.read_subckt(netlist_path, block.cell)
     art = stack.draw(instances(block, subcircuit, netlist_path), block.plan, block.substrate, block.well, block.guards)
@@ -196,9 +199,6 @@ class Plan:
         self.edges = []         # (net, layer, box, side, pin): straps that run on to the block edge
         self.side_straps = {}   # (net, side): the first strap from a side port to a spine
         self.ring_ties = []     # (net, port, side): side ports of the substrate net that run to its ring
-
-    def fail(self, message):
-        raise BlockError(f"{self.block.cell}: {message}")
 
 
 def parse_item(block, text, row):
@@ -352,17 +352,22 @@ def net_width(block, name, layer):
     square where two straps cross holds the vias for that current.
     """
     net = block.nets[name]
-    needed = width_for(layer, net.peak_ma)
-    scratch = Art()
-    while via_array(scratch, tech.VIA2, db.Box(0, 0, needed, needed)) < cuts_for(tech.VIA2, net.peak_ma):
+    first = net.ports[0] if net.ports else "its pin"
+    carrying = width_for(layer, net.peak_ma)
+    needed = carrying
+    while via_array(Art(), tech.VIA2, db.Box(0, 0, needed, needed)) < cuts_for(tech.VIA2, net.peak_ma):
         needed += 10
     if net.width is None:
         return needed
-    if net.width < needed:
-        first = net.ports[0] if net.ports else "its pin"
+    if net.width < carrying:
         raise BlockError(f"{block.cell}: net {name}: a strap of {net.width / 1000:g} um on "
                          f"{tech.LAYER_NAMES[layer]} carries {capacity_ma(layer, net.width):g} mA, "
                          f"less than the {net.peak_ma:g} mA peak, from port {first}")
+    if net.width < needed:
+        held = via_array(Art(), tech.VIA2, db.Box(0, 0, net.width, net.width))
+        raise BlockError(f"{block.cell}: net {name}: a strap of {net.width / 1000:g} um leaves room for {held} vias "
+                         f"where it crosses another, {held * tech.CUT_CURRENT_MA[tech.VIA2]:g} mA against the "
+                         f"{net.peak_ma:g} mA peak, from port {first}")
     return net.width
 
 
@@ -404,9 +409,7 @@ def lay_rows(block, rows, plan):
             cursor, previous = item.outline.right, item
         members_of_row.sort(key=lambda one: one.outline.left)
         top = max(one.outline.top for one in members_of_row)
-        if row >= len(block.channels):
-            break
-        nets = list(block.channels[row])
+        nets = list(block.channels[row]) if row < len(block.channels) else []
         y = top + CHANNEL_MARGIN
         for net in nets:
             if net not in block.nets:
@@ -644,7 +647,7 @@ def finish(block, items, plan, subcircuit):
                           tech.snap_up(keep_out.right), tech.snap_up(keep_out.top))
         ring, outside = guard_ring(art, "guard", block.substrate, keep_out, list(art.devices))
         boundary = grow(outside, PIN_LENGTH)
-        pins.append((block.substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + 2 * PIN_LENGTH, ring.bottom + TIE), "W"))
+        pins.append((block.substrate, tech.METAL1, db.Box(boundary.left, ring.bottom, ring.left + TIE, ring.bottom + TIE), "W"))
         for net, port, side in plan.ring_ties:
             height = max(port.box.height(), width_for(port.layer, block.nets[net].peak_ma))
             centre = tech.snap(port.box.center().y)

@@ -95,12 +95,21 @@ def draw(instances, plan, substrate, well=None, guards=()):
     keep_out = db.Box(tech.snap_down(keep_out.left), tech.snap_down(keep_out.bottom), tech.snap_up(keep_out.right), tech.snap_up(keep_out.top))
     names = [one.name for one in placed]
     ring, outside = guard_ring(art, "guard", substrate, keep_out, names)
-    tie_pins = [(substrate, tech.METAL1, db.Box(ring.left, ring.bottom, ring.left + PIN_LENGTH * 2, ring.bottom + TIE))]
+    taps = [(substrate, ring)]
     for index, net in enumerate(guards):
         tap, outside = guard_ring(art, f"guard{index + 2}", net, outside, names, "ntap", tech.NW_F)
-        tie_pins.append((net, tech.METAL1, db.Box(tap.left, tap.bottom, tap.left + PIN_LENGTH * 2, tap.bottom + TIE)))
+        taps.append((net, tap))
     ring = outside
     edge = grow(ring, PIN_LENGTH)
+
+    # The outermost tap ring's pin runs out to the west edge; a ring inside
+    # another keeps its pin on its own corner, because Metal1 cannot cross.
+    tie_pins = []
+    for index, (net, tap) in enumerate(taps):
+        if index == len(taps) - 1:
+            tie_pins.append((net, tech.METAL1, db.Box(edge.left, tap.bottom, tap.left + TIE, tap.bottom + TIE), "W"))
+        else:
+            tie_pins.append((net, tech.METAL1, db.Box(tap.left, tap.bottom, tap.left + PIN_LENGTH * 2, tap.bottom + TIE), None))
 
     # links between neighbours
     for index in range(1, len(placed)):
@@ -121,8 +130,8 @@ def draw(instances, plan, substrate, well=None, guards=()):
         gate = one.gate.moved(dx, 0)
         art.box(tech.METAL2, gate.left, gate.bottom, gate.right, edge.top)
         pin(art, instance.g, tech.METAL2, db.Box(gate.left, ring.top, gate.right, edge.top), "N")
-    for net, layer, box in tie_pins:
-        pin(art, net, layer, box, "W")
+    for net, layer, box, side in tie_pins:
+        pin(art, net, layer, box, side)
     art.add(tech.BOUNDARY, edge)
     return art
 

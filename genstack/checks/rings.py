@@ -255,7 +255,8 @@ def compare_list(ring, tie, report, listed, unnamed=None):
     problems = []
     labelled = ring.net.lower() in report.net_names
     if not labelled and tie.net == wells.UNNAMED and unnamed is not None and tie.net_id is not None:
-        unnamed.setdefault(ring.net, {}).setdefault(tie.net_id, []).append(ring.name)
+        key = next((net for net in unnamed if net.lower() == ring.net.lower()), ring.net)
+        unnamed.setdefault(key, {}).setdefault(tie.net_id, []).append(ring.name)
     elif (tie.net or "").lower() != ring.net.lower():
         problems.append(f"drawn on net {tie.net}, listed on {ring.net}")
     inside = [device for device in report.devices if encloses(tie.shape, device.box)]

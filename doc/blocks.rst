@@ -1,0 +1,156 @@
+..
+   ----------------------------------------------------------------------------
+   blocks.rst    composed blocks: placement, routing, adapt and leg
+   ----------------------------------------------------------------------------
+
+===============
+Composed Blocks
+===============
+
+1 Composition
+=============
+
+A composed block is drawn from a description in ``blocks/`` (class
+``Composed`` of ``genstack.block``) and from its schematic netlist. The
+description places the schematic's instances and names the nets that join
+them. Every size still comes from the netlist. An instance of another cell of
+the library is drawn from that cell's own description and placed as a GDS
+instance, so the block's GDS holds one copy of each cell. An instance of a
+device is drawn in its own well, as in a stack, directly in the block.
+
+Instances are placed in rows from the bottom up. Each is given as ``NAME``,
+``NAME:ORIENT`` or ``NAME:ORIENT@X``, where ORIENT is R0, R180, MX or MY and X
+is a position in µm on the 10 nm placement grid. Without X an instance follows
+the one to its left: cells abut at their boundaries, and devices keep the well
+spacing of a stack. Devices of one row are aligned at their drawing origin, so
+the source and drain exits of equal fingers line up.
+
+Routing uses the two metals above the cells. The table lists what each carries.
+
+==============  =========  ===================================================
+part            metal      runs
+==============  =========  ===================================================
+track           Metal2     along a channel between two rows, or above a row
+spine           Metal3     up the left or right side of the rows
+vertical strap  Metal3     from a port to a track, or from a track to a pin
+side strap      the port's from a side port to a spine or to the block edge
+link            Metal2     straight across the gap between two facing exits
+==============  =========  ===================================================
+
+A port on the north or south side of a cell rises or falls to the track of its
+net in the channel it faces. A side port joins the facing port of its
+neighbour when both are on one net, runs to its net's spine or to the edge
+when nothing stands in the way, and otherwise turns up or down at the outer
+end of its exit. A port inside a cell, such as the link between two devices of
+a stack, is reached by a vertical strap in the direction the description
+gives. Every track of a net that has a spine runs to the spine. A block with a
+substrate net gets a p-tap ring around everything, and the tracks and side
+ports of that net are tied to the ring.
+
+Pins end at the block edge. A pin on the west or east side extends the lowest
+track of its net, or a side strap. A pin on the north or south side leaves a
+track on a vertical strap at the leftmost place clear of every other vertical
+strap, or at the position the description gives.
+
+2 Strap Widths
+==============
+
+The description gives the peak current of every net. A strap is as narrow as
+the DC limits of the SG13G2 Process Specification (Section 2.15) allow for that
+current, and at least wide enough that the square where two straps cross holds
+the vias for it (0.4 mA per via). The classes of the leg are listed below.
+
+=========================  =======  ============  =========  ================
+nets                       peak     Metal2 and 3  vias       capacity of
+                                    width         per cross  the strap
+=========================  =======  ============  =========  ================
+EL, VCC, SNK               3.5 mA   1.75 µm       16         3.5 mA
+gate nets and taps         1.0 mA   0.70 µm       4          1.4 mA
+GND (substrate ties)       0.3 mA   0.29 µm       1          0.6 mA
+=========================  =======  ============  =========  ================
+
+The 3.5 mA of the electrode, supply and SNK nets covers the 3 mA of code 6
+with margin. The gate nets and taps carry the charge of the gates at the drive
+edges, less than 10 pC per period, so their average current stays below 1 µA.
+Their peaks of up to 17 mA last under a nanosecond, and the process
+specification gives no limit for such pulses. GND only ties the substrate
+rings.
+
+Each cell's exit must carry its net's peak as well. The exits of the stacks
+are 2 µm of Metal2 (4 mA) at the supply, electrode and SNK ends and 1 µm
+(2 mA) at the gates.
+
+3 Build Errors
+==============
+
+The build stops with a message that names the block, and the net and port
+where there is one, in the cases below. ``tests/test_compose.py`` holds a case
+for each.
+
+========================================  ============================================
+case                                      message, for example
+========================================  ============================================
+a port of a net left out                  ``pair: net MID is left open at port M2.s``
+a port on two nets                        ``pair: port M1.g is named twice, on net G1
+                                          and on net G2``
+a stated width too narrow for the peak    ``net EL: a strap of 1.74 um on Metal2
+                                          carries 3.48 mA, less than the 3.5 mA
+                                          peak, from port ...``
+a cell exit too narrow for the peak       ``net G1: port M1.g is 1 um wide on Metal2,
+                                          2 mA against the net's 3.5 mA peak``
+a placed cell with no description         ``U1 places unit, which is not a cell of
+                                          the library``
+two placed outlines that overlap          ``U1 overlaps U2 by 0.01 x 18.44 um``
+straps of two nets closer than the rule   ``nets A and B come closer than 0.24 um
+                                          on Metal3``
+========================================  ============================================
+
+The net list of the description is compared with the schematic: a port on
+another net, an instance placed but not in the schematic, and an instance of
+the schematic left unplaced each stop the build as well.
+
+4 adapt
+=======
+
+``adapt`` places its ten devices in one row under one channel of nine
+tracks. MC, MD, MF and MB are mirrored so that their drains face left, which
+lets four pairs of neighbours share an exit (CN, T2, CP and B), and the replica
+R1 to R4 is chained like a stack. R4's tub sits on the electrode and is the
+only well with a PWell:block ring. A p-tap ring on GND closes the cell.
+
+=====  ======  =====================================
+pin    side    reached from
+=====  ======  =====================================
+EL     east    the drain exit of R4
+T2 T3  north   their tracks
+CP P23 north   their tracks
+T1 CN  south   their tracks, over the row of devices
+B      south   its track, over the row of devices
+GND    west    the substrate ring
+=====  ======  =====================================
+
+The cell is 95.6 µm by 29.4 µm, 2813.5 µm² (``signoff run``, 2026-12-20).
+
+5 leg
+=====
+
+``leg`` stacks ``stack_n4`` with its gates up, ``adapt``, and ``stack_p4``
+mirrored so that its gates face down. The channel below ``adapt`` holds GN1,
+T1, CN and B, and the one above it T2, T3, P23, CP, B and GP1. B runs between
+the two channels on a spine at the left, and the electrode joins the three
+cells on a spine at the right. P23 is taken from the link between P2 and P3 by
+a vertical strap over the source stack. A p-tap ring on GND closes the leg, and
+the ring of every cell is strapped to it at the left.
+
+The leg is 180.9 µm by 82.6 µm, 14933 µm² (``signoff run``, 2026-12-20), of
+which the three cells take 8389 µm². The row of ``adapt`` is the narrowest, so
+most of the rest lies beside it.
+
+Both blocks pass the kit's DRC deck and the LVS and extraction of
+``signoff``, the kit's KLayout LVS (``make kitlvs``), the isolated-well check
+and the guard-ring check. The leg's GDS holds ``stack_n4``, ``adapt`` and
+``stack_p4`` as instances. The checks of the project read it flat, and they
+name a net only by the leg's own labels, because a placed cell's labels give
+its own names (``p12`` of ``stack_p4`` is P12 of the leg). A ring on a net that
+the leg does not label, such as adapt's R12, is held to its list by the
+extracted net it lies on.
