@@ -85,9 +85,9 @@ bench: extract wells
 # junctions, which the sign-off cannot simulate (pending row
 # genstack:tool:junctions_in_benches).
 legwells: sim
-	$(PYTHON) benches/leg/standin.py benches/leg/legforced.sp build/sim/leg.spice \
+	$(PYTHON) benches/leg/run.py benches/leg/legforced.sp build/sim/leg.spice \
 	    --corner tt --out build/legwells/forced -- benches/leg/post.py 'legforced_*.raw' --edges t_up,t_down
-	$(PYTHON) benches/leg/standin.py benches/leg/legramp.sp build/sim/leg.spice \
+	$(PYTHON) benches/leg/run.py benches/leg/legramp.sp build/sim/leg.spice \
 	    --corner tt --out build/legwells/ramp -- benches/leg/post.py 'legramp_*.raw' --edges none
 
 review:

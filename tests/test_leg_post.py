@@ -27,7 +27,7 @@ def load(name):
 
 
 post    = load("post")
-standin = load("standin")
+runner  = load("run")
 
 PARAMS = {
     "t_init":  5e-6,
@@ -752,11 +752,12 @@ def fake_kit(tmp_path):
 
 
 def test_inline_replaces_root_include():
-    lines = standin.inline(CASES / "order.sp")
+    lines = runner.inline(CASES / "order.sp")
     deck = (CASES / "order.sp").read_text().splitlines()
     at = deck.index(".include $ROOT/benches/leg/hbridge.inc")
-    included = (BENCH / "hbridge.inc").read_text().splitlines()
-    assert lines == deck[:at] + included + deck[at + 1:]
+    assert deck[at + 1] == ".include $ROOT/benches/leg/save.inc"
+    included = (BENCH / "hbridge.inc").read_text().splitlines() + (BENCH / "save.inc").read_text().splitlines()
+    assert lines == deck[:at] + included + deck[at + 2:]
     assert not any("$ROOT" in line for line in lines)
 
 
@@ -764,30 +765,31 @@ def test_inline_keeps_other_includes(tmp_path):
     deck = write_deck(tmp_path, "include case\n  .INCLUDE   $ROOT/tests/cases/leg/leg_cells.spice  \n"
                                 ".include cells.spice\n.end\n", "deck.sp")
     cells = (CASES / "leg_cells.spice").read_text().splitlines()
-    assert standin.inline(deck) == ["include case"] + cells + [".include cells.spice", ".end"]
+    assert runner.inline(deck) == ["include case"] + cells + [".include cells.spice", ".end"]
 
 
 def test_inline_missing_file_fails(tmp_path):
     deck = write_deck(tmp_path, "missing case\n.include $ROOT/tests/cases/leg/absent.inc\n.end\n", "deck.sp")
-    with pytest.raises(standin.StandinError, match="included file .*absent.inc is missing"):
-        standin.inline(deck)
+    with pytest.raises(runner.RunError, match="included file .*absent.inc is missing"):
+        runner.inline(deck)
 
 
 def test_write_run_header(tmp_path, monkeypatch):
     kit, models = fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(kit))
-    deck = write_deck(tmp_path, "header case\n.param t_cat = 10u\n.include $ROOT/tests/cases/leg/leg_cells.spice\n"
-                                ".end\n", "deck.sp")
+    deck = write_deck(tmp_path, "header case\n.param t_cat = 10u\n.include $ROOT/benches/leg/hbridge.inc\n"
+                                ".save v(ea)\n.end\n", "deck.sp")
     netlist = CASES / "leg_cells.spice"
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "stale.raw").write_text("old run\n")
 
-    run = standin.write_run(deck, netlist, "ss_cold", folder)
+    run = runner.write_run(deck, runner.kit_header("ss_cold"), netlist, folder)
     assert run == folder / "run.sp"
     assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "cells.spice", "run.sp"]
     assert (folder / "cells.spice").read_text() == netlist.read_text()
-    assert run.read_text().splitlines() == [
+    lines = run.read_text().splitlines()
+    assert lines[:10] == [
         "header case",
         f".lib {models / 'models' / 'cornerMOShv.lib'} mos_ss",
         f".lib {models / 'models' / 'cornerDIO.lib'} dio_ss",
@@ -798,15 +800,58 @@ def test_write_run_header(tmp_path, monkeypatch):
         ".param vcc = 12.0",
         ".include cells.spice",
         ".param t_cat = 10u",
-    ] + netlist.read_text().splitlines() + [".end"]
+    ]
+    assert lines[-1] == ".end" and lines[-2].startswith(("+ v(", ".save v("))
 
 
-def test_unknown_corner_fails(tmp_path, monkeypatch):
+def test_saves_cover_every_terminal(tmp_path, monkeypatch):
+    """The generated saves hold every device terminal and well net of the run, and nothing else."""
     kit, _ = fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(kit))
-    with pytest.raises(standin.StandinError, match="unknown corner nokit"):
-        standin.write_run(CASES / "order.sp", CASES / "leg_cells.spice", "nokit", tmp_path / "run")
-    assert not (tmp_path / "run").exists()
+    run = runner.write_run(CASES / "order.sp", runner.kit_header("tt"), CASES / "leg_cells.spice", tmp_path / "run")
+    lines = run.read_text().splitlines()
+    end = lines.index(".control")
+    start = max(index for index in range(end) if lines[index].startswith(".save")) if end else 0
+    saved = set(re.findall(r"v\(([^)]+)\)", " ".join(lines[start:end])))
+    circuit = stress.read_netlist(run)
+    wanted = {node for device in circuit.devices for node in device.terminals.values()} | set(circuit.wells)
+    assert saved and saved == wanted - {"0"}
+
+
+def test_deck_without_saves_fails(tmp_path, monkeypatch):
+    kit, _ = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    deck = write_deck(tmp_path, "no save case\n.include $ROOT/benches/leg/hbridge.inc\n.end\n", "deck.sp")
+    with pytest.raises(runner.RunError, match="saves nothing of its own"):
+        runner.write_run(deck, runner.kit_header("tt"), CASES / "leg_cells.spice", tmp_path / "run")
+
+
+def test_saves_need_a_device(tmp_path, monkeypatch):
+    kit, _ = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    cells = write_deck(tmp_path, "* no device\n.subckt leg a b\nr1 a b 1k\n.ends leg\n", "cells.spice")
+    deck = write_deck(tmp_path, "empty case\nxla 1 2 leg\n.save v(1)\n.end\n", "deck.sp")
+    with pytest.raises(runner.RunError, match="no device under stress"):
+        runner.write_run(deck, runner.kit_header("tt"), cells, tmp_path / "run")
+
+
+def test_signoff_run_keeps_its_folder(tmp_path, monkeypatch):
+    """Under the sign-off the run folder already holds the header and the cells, so it is not emptied."""
+    kit, _ = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* header\n")
+    cells = folder / "cells.spice"
+    cells.write_text((CASES / "leg_cells.spice").read_text())
+    run = runner.write_run(CASES / "order.sp", [f".include {folder / 'header.spice'}"], cells, folder, fresh=False)
+    assert (folder / "header.spice").is_file()
+    assert run.read_text().splitlines()[1] == f".include {folder / 'header.spice'}"
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(runner.RunError, match="unknown corner nokit"):
+        runner.kit_header("nokit")
 
 
 @pytest.mark.parametrize("root", [None, "", "empty"])
@@ -816,9 +861,9 @@ def test_missing_kit_fails(tmp_path, monkeypatch, root):
     else:
         (tmp_path / "empty").mkdir()
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / root) if root else "")
-    with pytest.raises(standin.StandinError, match=r"ngspice folder under \$PDK_ROOT is missing"):
-        standin.write_run(CASES / "order.sp", CASES / "leg_cells.spice", "tt", tmp_path / "run")
-    assert not (tmp_path / "run").exists()
+    with pytest.raises(runner.RunError, match=r"ngspice folder under \$PDK_ROOT is missing"):
+        runner.write_run(CASES / "order.sp", ["* header"], CASES / "leg_cells.spice", tmp_path / "run")
+    assert not (tmp_path / "run" / "run.sp").exists()
 
 
 def test_corner_sections_in_kit():
@@ -830,7 +875,7 @@ def test_corner_sections_in_kit():
         if not (models / name).is_file():
             pytest.fail(f"{name} is missing under $PDK_ROOT/{KIT}")
         sections[name] = set(re.findall(r"^\.lib\s+(\w+)\s*$", (models / name).read_text(), re.I | re.M))
-    for corner, (mos, diodes, resistors, _, _) in standin.CORNERS.items():
+    for corner, (mos, diodes, resistors, _, _) in runner.CORNERS.items():
         assert mos in sections["cornerMOShv.lib"], corner
         assert diodes in sections["cornerDIO.lib"], corner
         assert resistors in sections["cornerRES.lib"], corner
@@ -840,19 +885,19 @@ def test_corner_sections_in_kit():
     ("nokit", "leg_cells.spice", "unknown corner nokit"),
     ("tt", "absent.spice", "netlist .*absent.spice is missing"),
 ])
-def test_standin_input_error_fails(tmp_path, capfd, corner, netlist, pattern):
-    code = standin.main([str(CASES / "order.sp"), str(CASES / netlist), "--corner", corner,
+def test_run_input_error_fails(tmp_path, capfd, corner, netlist, pattern):
+    code = runner.main([str(CASES / "order.sp"), str(CASES / netlist), "--corner", corner,
                          "--out", str(tmp_path / "run")])
     captured = capfd.readouterr()
     assert code == 2
     assert captured.out == ""
-    assert captured.err.startswith("standin: ") and re.search(pattern, captured.err), captured.err
+    assert captured.err.startswith("run: ") and re.search(pattern, captured.err), captured.err
 
 
-def test_real_run_through_standin(tmp_path, capfd):
+def test_real_run(tmp_path, capfd):
     """One short ngspice run of hbridge.inc on the stand-in leg, then the post script."""
     folder = tmp_path / "run"
-    code = standin.main([str(CASES / "order.sp"), str(CASES / "leg_cells.spice"), "--out", str(folder), "--",
+    code = runner.main([str(CASES / "order.sp"), str(CASES / "leg_cells.spice"), "--out", str(folder), "--",
                          "benches/leg/post.py", "order_*.raw", "--dq", "--taps"])
     captured = capfd.readouterr()
     log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""

@@ -62,10 +62,13 @@ vdis  dis  0  pwl(0 1 {t_init} 1 {t_init + t_edge} 0 {t_dis} 0 {t_dis + t_edge} 
 * ============================================================================
 * Switch drives and sink
 * ============================================================================
-* P1 is off at VCC and on at T3, N1 off at 0 V and on at VL.
+* P1 is off at VCC and on at T3, N1 off at 0 V and on at VL. The P1 drives
+* follow the supply and tap sources ahead of their 1 Ohm: a drive that follows
+* the VCC node itself stopped runs on the extracted leg with a time step too
+* small at the turn-on of the source stack.
 
-bgpa  gpa  0  v = v(vcc) - (v(vcc) - v(t3)) * v(sa)
-bgpb  gpb  0  v = v(vcc) - (v(vcc) - v(t3)) * v(sb)
+bgpa  gpa  0  v = v(vccs) - (v(vccs) - v(t3s)) * v(sa)
+bgpb  gpb  0  v = v(vccs) - (v(vccs) - v(t3s)) * v(sb)
 bgna  gna  0  v = v(vl) * v(ka)
 bgnb  gnb  0  v = v(vl) * v(kb)
 * The sink stands in for dac3, and disch for a switch of about 100 Ohm that

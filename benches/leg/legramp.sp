@@ -34,7 +34,7 @@ rs    ers  em   2.78k
 cdl   em   eb   319n
 rf    em   eb   56.2k
 
-.option method = gear
+.option method = gear klu
 .include $ROOT/benches/leg/save.inc
 
 .control

@@ -17,6 +17,7 @@ leg post case, the H-bridge at code 6 in orders A and B
 .param t_order = 200n
 
 .include $ROOT/benches/leg/hbridge.inc
+.include $ROOT/benches/leg/save.inc
 
 .control
 set num_threads = 1
