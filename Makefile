@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg
 CONFIG  := signoff/stimdrv.toml
 
-.PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells review test clean
+.PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells legcpu review test clean
 
 all: setup netlist gds sim check signoff
 
@@ -89,6 +89,14 @@ legwells: sim
 	    --corner tt --out build/legwells/forced -- benches/leg/post.py 'legforced_*.raw' --edges t_up,t_down
 	$(PYTHON) benches/leg/run.py benches/leg/legramp.sp build/sim/leg.spice \
 	    --corner tt --out build/legwells/ramp -- benches/leg/post.py 'legramp_*.raw' --edges none
+
+# CPU time of one period and of the Monte Carlo pulse pairs on the extracted
+# H-bridge, with the charge of each tap at code 6.
+legcpu: extract
+	$(PYTHON) benches/leg/run.py benches/leg/period.sp build/extracted/leg.spice \
+	    --corner tt --out build/legcpu/period -- benches/leg/post.py 'period_*.raw' --taps
+	$(PYTHON) benches/leg/run.py benches/leg/pulse.sp build/extracted/leg.spice \
+	    --corner tt --out build/legcpu/pulse -- benches/leg/post.py 'pulse_*.raw' --taps --dq
 
 review:
 	bash benches/review/run.sh

@@ -55,7 +55,8 @@ NWell to NWell, PMOS wells with block rings  5.60 µm     NBL.c, PWB ring
 The cells of the library are listed below. Sizes come from the schematic
 netlists. The areas are the ``area_um2`` figures of
 ``signoff run signoff/stimdrv.toml`` on 2026-12-20 (the run of the commit
-that added this file).
+that added this file, and for ``adapt`` and ``leg`` the run of the commit that
+laid them out).
 
 ==============  ==========================================  ===================  ============
 cell            devices (W / L, fingers)                    ports                area (µm²)
@@ -67,8 +68,13 @@ cell            devices (W / L, fingers)                    ports               
                                                             n23 n34 EL GND
 ``stack_p4``    P1 to P4 hv PMOS 400 / 0.5 µm, 40 each      VCC G1 to G4 p12    3224.5
                                                             p23 p34 EL GND
+``adapt``       MA to MF hv MOS 20 and 10 / 0.5 and 0.6     EL T1 T2 T3 P23 B   2813.5
+                µm, replica R1 to R4 hv NMOS 10 / 0.6 µm    CN CP GND
+``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1    14933
+                                                            GN1 EL SNK GND
 ==============  ==========================================  ===================  ============
 
+``adapt`` and ``leg`` are composed blocks, described in ``doc/blocks.rst``.
 ``guard_nmos`` places its device in the substrate inside a p-tap ring on GND
 and an n-tap ring in its own NWell band on VDDH. In ``stack_n4`` only N4's tub
 has a block ring (levels 3, 6, 9 and 12 V). In ``stack_p4`` every well has one,

@@ -9,22 +9,25 @@
 * solver gets more iterations per time point than its default of 10, and
 * every node 100 TOhm to ground (0.12 pA at 12 V, below the leakage that
 * settles an off stack at ss_cold), without which some runs stop with a
-* time step too small.
-.option itl4 = 50 rshunt = 1e14
+* time step too small. On the extracted leg the current tolerance is 100 pA
+* for the same reason; at code 6 and 7 into the thesis load it moved the
+* stress by 0.2 mV and the tap charges by 0.04 % against the default 1 pA.
+.option itl4 = 50 rshunt = 1e14 abstol = 1e-10
 
 * ============================================================================
 * Supplies and taps
 * ============================================================================
 
-* Each supply and tap has 1 Ohm of source resistance and VCC 1 nF of
+* Each supply and tap has 1 Ohm of source resistance and VCC 10 nF of
 * decoupling, which the solver needs at the switch edges and which move no
-* figure by more than millivolts.
+* figure by more than millivolts. With 1 nF, runs on the extracted leg
+* stopped with a time step too small at the discharge edge.
 vcc   vccs 0  {vcc}
 vt1   t1s  0  {vcc / 4}
 vt2   t2s  0  {vcc / 2}
 vt3   t3s  0  {3 * vcc / 4}
 rcc   vccs vcc 1
-ccc   vcc  0  1n
+ccc   vcc  0  10n
 rt1   t1s  t1  1
 rt2   t2s  t2  1
 rt3   t3s  t3  1

@@ -46,7 +46,9 @@ needs.
 
 ## 3 Cells
 
-The table lists the cells built so far. `adapt` and `leg` exist as schematics only.
+The table lists the cells built so far. `adapt` and `leg` are composed blocks: their
+descriptions place devices and cells in rows and name the nets that join them
+(`doc/blocks.rst`).
 
 | cell         | contents                                                           |
 |--------------|--------------------------------------------------------------------|
@@ -55,8 +57,8 @@ The table lists the cells built so far. `adapt` and `leg` exist as schematics on
 | `guard_nmos` | one hv NMOS in the substrate inside a p-tap guard ring             |
 | `stack_n4`   | four isolated hv NMOS in series, N1 at SNK to N4 at the electrode  |
 | `stack_p4`   | four hv PMOS in series, P1 at VCC to P4 at the electrode           |
-| `adapt`      | middle gates of one leg from its electrode and the taps (schematic) |
-| `leg`        | one H-bridge leg: `stack_p4`, `stack_n4` and `adapt` (schematic)   |
+| `adapt`      | middle gates of one leg from its electrode and the taps            |
+| `leg`        | one H-bridge leg: `stack_p4`, `stack_n4` and `adapt` placed and routed |
 
 ## 4 Make Targets
 
@@ -72,7 +74,8 @@ The table lists the cells built so far. `adapt` and `leg` exist as schematics on
 | `sim`     | the leg's netlist with the junctions of its wells into `build/sim/` |
 | `extract` | `signoff extract` of every cell into `build/extracted/`             |
 | `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
-| `legwells`| the leg's forced and ramp benches at tt with well junctions      |
+| `legwells`| the leg's forced and ramp benches at tt with well junctions, on the schematic |
+| `legcpu`  | CPU time of one period and of two pulse pairs on the extracted H-bridge, tap charge |
 | `review`  | the stand-in decks of the design review (ngspice, tt)               |
 | `signoff` | `signoff run signoff/stimdrv.toml`                                  |
 | `test`    | pytest                                                              |
@@ -84,6 +87,7 @@ The documents in `doc/` are listed below.
 | document             | contents                                                    |
 |----------------------|-------------------------------------------------------------|
 | `cells.rst`          | construction, ports, areas and current density of the cells |
+| `blocks.rst`         | composition of blocks, strap widths, the layouts of adapt and leg |
 | `benches.rst`        | stack on-resistance, headroom and CPU time per period       |
 | `design_review.rst`  | every review finding with its fix, coverage and state       |
 | `wells.rst`          | the isolated-well check and the well junction netlists      |
