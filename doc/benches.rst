@@ -209,8 +209,8 @@ full wiring resistance. That is more than the 15 s per sample at the upper end
 and leaves at most 3 s for the rest of the driver at the lower end. The budget
 is to be redone from the extracted netlist of ``stimdrv``.
 
-4 Runs
-======
+3.1 Runs
+--------
 
 The figures in this document were produced on 2026-12-20 between 17:31 and
 17:32 UTC from the project root with PDK_ROOT set, on the build of commit
@@ -292,40 +292,59 @@ electrode model between the electrodes EA and EB. VCC, the taps at k x VCC / 4,
 VL at 3.0 V, the sink that stands in for ``dac3`` and ``disch``, and the switch
 drives are ideal sources of the bench (``benches/leg/hbridge.inc``). The drive
 edges take 0.5 ns. A period starts from a discharged pair with the cathodic
-phase at 10 µs, the anodic phase at 70 µs and the discharge from 130 µs to
-500 µs. The benches are listed below.
+phase at 10 µs, the anodic phase at 70 µs and the discharge from 130 µs. The
+period benches end 30 µs into the discharge, because the rest of the 500 µs
+period holds no edge. The benches are listed below.
 
 =============  ==========================================================================
 bench          runs
 =============  ==========================================================================
-``legorder``   orders A and B, codes 1, 4, 6 and 7, thesis load with and without Rf
-``legstress``  order B, codes 0 to 7, thesis load, Rs = 3 kΩ alone and with Cdl
+``legorder``   orders A and B, codes 1 and 6, thesis load with and without Rf
+``legstress``  order B, codes 0 to 7 into the thesis load, codes 0, 1, 6 and 7 into
+               Rs = 3 kΩ alone and with Cdl
 ``legforced``  every switch off, EA forced from 0 V to 12 V and back in 1 µs each
 ``legramp``    VCC from 0 V to 12 V in 10 µs and 100 µs, VL before and after VCC
 ``legsnk``     SNK swept under the conducting NMOS stack with EL at 2.09 V
+``period``     one whole 500 µs period at code 6, order B, thesis load
+``pulse``      one cathodic and anodic pulse pair from a discharged pair, codes 6 and 1
 =============  ==========================================================================
+
+In the sign-off every bench but ``legsnk`` is a command of
+``benches/leg/run.py``. It writes the deck with the sign-off's corner header
+and the extracted ``leg``, adds a save of every device terminal of the run
+(about 770 nodes, where a save of all nodes would add the seven internal nodes
+of each of the 508 MOS), copies the kit's ``.spiceinit`` beside it, runs
+ngspice on one thread and then the post script. The same runner takes a
+netlist and a corner of its own outside the sign-off (``make legwells``,
+``make legcpu``).
 
 ``benches/leg/post.py`` runs the device-stress measurement on every raw file
 and prints the worst pair per run and per drive edge, the electrode excursion
 past GND or VCC, the largest time step inside any drive edge, the
 one-period charge dQ through Rs (``--dq``), and the charge and peak current of
 each tap and the stack drops at code 6 (``--taps``). ``ngspice_s`` is the time
-that ngspice reports for the whole deck on one thread. The commands are these.
+that ngspice reports for the whole deck on one thread.
 
-.. code-block:: sh
-
-   signoff sim signoff/stimdrv.toml legorder --schematic --corner tt
-   signoff run signoff/stimdrv.toml --only spec
+The extracted leg holds one device per finger, 254 in all, with 1285 wiring
+resistors. Three settings of ``hbridge.inc`` let every run of every corner
+finish on it. VCC is an ideal source, and the P1 drives follow the ideal T3
+source, because a VCC behind 1 Ω and a drive that followed it stopped runs
+with a time step too small at the source stack's edges. The current tolerance
+is 100 pA, which moved the stress by 0.2 mV and the tap charges by 0.04 % at
+codes 6 and 7 against the default 1 pA and let the remaining runs finish.
+ngspice uses its KLU solver, which took 34 s against 56 s for one period.
 
 The figures below come from ``signoff run signoff/stimdrv.toml --only spec``
-on the schematic on 2026-12-20 (the run of the commit that last changed this
-section), with ngspice-45. The sign-off simulator cannot load the kit's well
-junction models, so these runs leave the junctions out (pending row
-``genstack:tool:junctions_in_benches``). ``make legwells`` runs ``legforced``
-and ``legramp`` at tt with the junctions through ``benches/leg/standin.py``,
-on ``build/sim/leg.spice``, where ``genstack junctions`` has placed the
-junctions drawn for the stacks and planned for ``adapt``. The period benches
-stop in ngspice at their first 0.5 ns drive edge once the junctions are in.
+on 2026-12-20 (the run of the commit that last changed this section), with
+ngspice-45 on the extracted ``leg``. The sign-off simulator cannot load the
+kit's well junction models and the extraction writes no junctions, so these
+runs leave the junctions out (pending rows ``genstack:tool:junctions_in_benches``
+and ``genstack:tool:well_junctions``). ``make legwells`` runs ``legforced``
+and ``legramp`` at tt with the junctions through ``benches/leg/run.py`` on
+``build/sim/leg.spice``, the schematic in which ``genstack junctions`` has
+placed the junctions drawn for the stacks and planned for ``adapt``. The
+period benches stop in ngspice at their first 0.5 ns drive edge once the
+junctions are in.
 
 4.3 Edge Order
 --------------
@@ -334,58 +353,52 @@ Order A switches both stacks first and lets the sink current alone time the
 phase, 200 ns after the stacks and 200 ns before they turn off. Order B
 switches the sink stack and the sink current first and the source stack
 200 ns later, and turns them off in the reverse order. The figures of both
-orders are given below. dQ is the charge through Rs from the start of the
-cathodic phase to the start of the discharge, thesis load.
+orders on the extracted leg are given below. dQ is the charge through Rs from
+the start of the cathodic phase to the start of the discharge, thesis load.
 
 =========  ==========  ==========  ===========  ===========  ==========  ==========
 corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A dQ code 6 B
 =========  ==========  ==========  ===========  ===========  ==========  ==========
-tt         5.610 V     5.738 V     29.22 pC     -0.66 pC     22.35 pC    -5.55 pC
-ss_cold    5.871 V     5.928 V     28.92 pC     0.67 pC      25.81 pC    -2.51 pC
-ff_hot     5.587 V     5.699 V     30.27 pC     -0.85 pC     19.24 pC    -9.76 pC
-sf         5.603 V     5.751 V     29.08 pC     -0.67 pC     21.30 pC    -4.06 pC
-fs         5.617 V     5.721 V     29.34 pC     -0.70 pC     23.35 pC    -5.82 pC
+tt         6.011 V     6.271 V     28.09 pC     -0.68 pC     21.53 pC    -5.99 pC
+ss_cold    8.116 V     8.097 V     31.15 pC     3.58 pC      28.50 pC    -2.29 pC
+ff_hot     5.707 V     6.099 V     28.78 pC     -0.91 pC     18.00 pC    -9.22 pC
+sf         5.758 V     6.135 V     27.78 pC     -0.86 pC     20.29 pC    -4.02 pC
+fs         6.681 V     6.690 V     29.18 pC     0.17 pC      23.43 pC    -6.03 pC
 =========  ==========  ==========  ===========  ===========  ==========  ==========
 
-Without Rf dQ differs from the thesis load by less than 0.07 pC. The largest
-excursion of an electrode past a rail is 0.36 V to 0.47 V in order A and
-0.40 V to 0.51 V in order B. Order B is chosen. Its stress lies within 0.15 V of
-order A's at every corner, and its dQ is 0.85 pC or less at code 1 and 2.5 pC
-to 9.8 pC at code 6, against 19 pC to 30 pC for order A, which lifts the sink
-electrode to VCC through Cdl before the current starts, as review case T2
-predicted. Neither order keeps every
-device within 3.3 V (Section 4.5).
+Order B stays chosen. Its dQ is 3.6 pC or less at code 1 and 2.3 pC to 9.2 pC
+at code 6, against 18 pC to 31 pC for order A, which lifts the sink electrode
+to VCC through Cdl before the current starts, as review case T2 predicted.
+The schematic gave the same ranking (orders A and B at 19 pC to 30 pC and
+9.8 pC or less). Neither order keeps every device within 3.3 V (Section 4.5).
 
 4.4 Results
 -----------
 
 The figures of the leg's own rows are listed below, each at every corner, on
-the schematic. ``legstress`` steps at 0.3 µs at the most between the edges,
-because at 0.5 µs ngspice stopped one of its runs at ff_hot with a time step
-too small at the start of the discharge.
+the extracted leg.
 
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-legstress stress       3.3 V      5.738 V    5.928 V    5.699 V    5.751 V    5.721 V
-legforced stress       3.3 V      3.243 V    3.307 V    3.215 V    3.243 V    3.214 V
+legstress stress       3.3 V      6.270 V    8.166 V    6.098 V    6.134 V    6.696 V
+legorder stress B      3.3 V      6.271 V    8.097 V    6.099 V    6.135 V    6.690 V
+legforced stress       3.3 V      3.385 V    3.300 V    3.464 V    3.385 V    3.401 V
 legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.000 V    3.000 V
-electrode excursion    0.3 V      0.455 V    0.511 V    0.395 V    0.470 V    0.441 V
-SNK ceiling            1.1 V min  1.599 V    1.590 V    1.609 V    1.570 V    1.627 V
-edge step              0.5 ns     0.142 ns   0.138 ns   0.151 ns   0.153 ns   0.145 ns
+electrode excursion    0.3 V      0.455 V    0.512 V    0.396 V    0.470 V    0.441 V
+SNK ceiling            1.1 V min  1.582 V    1.575 V    1.591 V    1.554 V    1.610 V
+edge step              0.5 ns     0.161 ns   0.170 ns   0.200 ns   0.160 ns   0.161 ns
+forced step            0.5 ns     0.500 ns   0.500 ns   0.500 ns   0.500 ns   0.500 ns
 =====================  =========  =========  =========  =========  =========  =========
 
-At code 6 into the thesis load the PMOS stack drops 0.19 V (ff_hot) to 0.23 V
-(ss_cold) at mid-phase. EB minus SNK reads 1.35 V to 1.65 V, because the ideal
+At code 6 into the thesis load the PMOS stack drops 0.21 V (sf) to 0.26 V
+(ss_cold) at mid-phase. EB minus SNK reads 1.33 V to 1.63 V, because the ideal
 sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
-current and sits at its ceiling. Over one period at code 6 the taps take
-charges of -7.4 pC to -6.8 pC (T1), 1.4 pC to 2.4 pC (T2) and 5.2 pC to
-7.3 pC (T3), with peaks of 15.6 mA to 17.1 mA, 6.5 mA to 6.7 mA and 9.8 mA
-to 12.3 mA at the 0.5 ns drive edges. ``ngspice_s`` was 43 s to 53 s for
-``legstress``, 27 s to 34 s for ``legorder``, 20 s to 24 s for ``legforced``
-and 6 s to 8 s for ``legramp`` per corner. The whole spec group took 65 s of
-wall time on 8 cores, and ``.ci/run`` pinned to two cores took 9 minutes in
-all.
+current. ``ngspice_s`` per corner was 370 s to 391 s for ``legstress``,
+134 s to 149 s for ``legorder``, 133 s to 149 s for ``legforced`` and 112 s to
+114 s for ``legramp``, with the eight cores of the machine shared between the
+corners and benches. The spec group took 9.2 minutes of wall time and
+67 minutes of CPU time.
 
 4.5 Misses
 ----------
@@ -397,29 +410,125 @@ and every case below stands in the pending row ``genstack:cell:leg:stress``.
 ============================  ======================  ================================================
 case                          worst                   device, time and cause
 ============================  ======================  ================================================
-source stack turns on         5.93 V (ss_cold)        P3 or P4 of the source leg, 200 ns after the
-                                                      phase edge, when P1 turns on with its electrode
-                                                      near 0 V and the sink current already flowing
-forced electrode falls        3.307 V (ss_cold)       P4 of the idle leg at 7.0 µs, the end of the
-                                                      fall, while its nodes still leak down
+source stack turns on         8.17 V (ss_cold)        P3 of the source leg, gate to drain, 200 ns after
+                                                      the phase edge: P1 lifts P12 and P23 by 7 V in
+                                                      0.3 ns, P3's gate charge lifts CP from 6 V to
+                                                      11.2 V, and P34 still rests at 3 V (findings L1
+                                                      and L2)
+replica node R12              3.385 V (tt), 3.46 V    R1 of the idle leg's replica, drain to gate,
+                              (ff_hot)                while its electrode sits at 12 V: only leakage
+                                                      sets R12 (finding L3)
 electrode excursion           0.51 V (ss_cold)        the sink electrode at the anodic start, lifted by
                                                       the charge on Cdl (review case T1)
-forced, with junctions (tt)   4.15 V                  R1 of the replica, drain to gate at 3.0 µs: the
-                                                      junction of R2's tub couples R12 up with the
-                                                      electrode
+forced, with junctions (tt)   4.15 V                  R1 of the replica, drain to gate at 2.0 µs, on
+                                                      the schematic: the junction of R2's tub couples
+                                                      R12 up with the electrode (finding L3)
 ============================  ======================  ================================================
 
 With the junctions, ``legramp`` gives 3.097 V (P1, gate to drain) against
-3.000 V without them (``make legwells`` on 2026-12-20, same commit as the
-table).
+3.000 V without them (``make legwells`` on 2026-12-20, the commit that last
+changed this section). Only one leg is forced in ``legforced``; the other
+electrode is held at 0 V, and its leg, which would only repeat the forced
+leg's starting state, is left out to halve the run time.
 
 The first miss is the leg study's finding L1 (``doc/design_review.rst``). A
 stack that conducts while its electrode sits at the far rail puts the
 threshold-plus-overdrive VGS(I) of its devices on top of the 3.0 V level,
-because ``adapt`` holds the gates at the taps there. A PMOS stack carrying
-current with EA near 0 V rests P4's source at T1 + VSG, and an NMOS stack
-carrying current with EB near 12 V rests N4's source at T3 - VGS. Order B puts
-the source stack on at 0 V with the full sink current, order A puts the sink
-stack on at 12 V as the current rises. The relation is static, so by
-analysis both orders fail by about VGS(I) minus 0.3 V at any drive speed, and
-the 0.5 ns drives add the overshoot measured above.
+because ``adapt`` holds the gates at the taps there. On the extracted leg the
+source stack's turn-on is worse than on the schematic (5.93 V at ss_cold),
+because the gate nets reach ``adapt`` through the wiring of the channel and
+its clamps cannot hold CP against the coupling of P3's 40 fingers (finding
+L2).
+
+
+4.6 Simulation Time and Tap Charge
+----------------------------------
+
+``make legcpu`` runs ``period.sp`` and ``pulse.sp`` on the extracted leg at
+tt. The extracted netlist holds 254 MOS devices, one per finger, 1285 wiring
+resistors and 355 capacitors, and no well junctions. The schematic netlist
+holds 18 devices per leg, each with all of its fingers in one instance. The
+CPU times of both are given below. ``ngspice_s`` includes the parse of the
+netlist and the operating point of every transient.
+
+============  ===========  ====  =================  ============  ==============
+deck          netlist      runs  ``ngspice_s``      time points   per point
+============  ===========  ====  =================  ============  ==============
+period.sp     extracted    5     43.0 s to 48.4 s   2110          20.4 to 22.9 ms
+period.sp     schematic    5     2.44 s to 2.92 s   2240          1.09 to 1.30 ms
+pulse.sp      extracted    3     53.8 s to 55.3 s   877 + 900     30.3 to 31.1 ms
+pulse.sp      schematic    3     3.36 s to 3.61 s   1007 + 1086   1.61 to 1.73 ms
+op of DIS     extracted    2     3.01 s and 3.50 s
+op of DIS     schematic    2     0.27 s and 0.28 s
+============  ===========  ====  =================  ============  ==============
+
+Every repeated run gave the same time points and the same figures to the last
+digit printed, so the spread comes from the machine. The extracted run costs
+16 to 17 times the schematic one. ngspice's ``rusage``, read in an earlier run
+of ``pulse.sp`` whose VCC stood behind 1 Ω, put 77 % of the transient time
+into the matrix load, which evaluates the device models (508 MOS in the
+H-bridge against 36).
+
+The design document (Section 4.5) budgets 14 minutes of wall time on 2 cores
+for 40 samples at 5 corners, 8.4 s of CPU time per sample. A sample runs a
+short-phase transient through codes 1 to 6, the pulse pairs at codes 6 and 1
+(``pulse.sp``) and the operating point of DIS. The short-phase transient is
+estimated by counting time points. The points of ``pulse.sp`` crowd into the
+2.2 µs after each phase edge (416 per pulse pair extracted, 565 on the
+schematic), and elsewhere the 0.3 µs step sets 3.39 points per µs. Six pulse
+pairs of 5 µs phases 20 µs apart then hold 2786 points extracted and 3684 on
+the schematic, which are multiplied by the CPU time per point of ``pulse.sp``.
+
+=========================================  ====================  ====================
+figure                                     extracted             schematic
+=========================================  ====================  ====================
+pulse pairs, codes 6 and 1                 53.8 s to 55.3 s      3.36 s to 3.61 s
+short-phase transient, estimate            84.3 s to 86.7 s      5.92 s to 6.36 s
+operating point of DIS                     3.01 s to 3.50 s      0.28 s
+CPU time per sample                        141 s to 146 s        9.6 s to 10.3 s
+40 samples at 5 corners on 2 cores         235 min to 243 min    15.9 min to 17.1 min
+ratio to the 14 min budget                 16.8 to 17.3          1.14 to 1.22
+=========================================  ====================  ====================
+
+The budget of Section 4.5 does not hold on the extracted H-bridge alone. The
+14 minutes hold about 12 samples in all on the extracted netlist, and the
+schematic H-bridge alone already exceeds them by 14 % to 22 %. The bench has
+no VDD ramp, level shifters, decode or DAC, so every figure covers the
+H-bridge only, and the Monte Carlo plan is to be redone before it is built.
+
+The charge of a tap is the integral of the current of its ideal source over
+the 500 µs period of ``period.sp`` at code 6, and the peak is the largest
+magnitude of that current. A negative charge is supplied by the tap.
+
+===========  ==========  ==========  ==========  ==============
+figure       tt          ss_cold     ff_hot      tt, schematic
+===========  ==========  ==========  ==========  ==============
+T1 charge    -6.32 pC    -4.94 pC    -6.13 pC    -7.24 pC
+T2 charge    2.44 pC     2.81 pC     2.33 pC     2.01 pC
+T3 charge    3.82 pC     10.08 pC    3.64 pC     5.36 pC
+T1 peak      16.46 mA    15.45 mA    17.23 mA    16.45 mA
+T2 peak      6.06 mA     6.39 mA     6.26 mA     6.66 mA
+T3 peak      9.13 mA     16.80 mA    8.58 mA     10.01 mA
+===========  ==========  ==========  ==========  ==============
+
+Every peak falls 200 ns after a phase start, when the source stack turns on.
+At ss_cold T3 takes in 10.1 pC, and in the same run CP and B are driven above
+T3 at the source stack's turn-on (finding L2). On the extracted leg ``pulse.sp``
+gives dQ of -5.99 pC at code 6 and -0.68 pC at code 1, against -5.50 pC and
+-0.68 pC on the schematic.
+
+The figures of this section come from runs of 2026-12-20 on the benches of
+the commit that last changed this section, with ngspice-45 and one thread per
+run, two runs at a time on an 8-core machine that carried no other job. The
+commands are these, each with a run folder of its own.
+
+.. code-block:: sh
+
+   python3 benches/leg/run.py benches/leg/period.sp build/extracted/leg.spice --corner tt \
+       --out RUN -- benches/leg/post.py 'period_*.raw' --taps
+   python3 benches/leg/run.py benches/leg/pulse.sp build/extracted/leg.spice --corner tt \
+       --out RUN -- benches/leg/post.py 'pulse_*.raw' --taps --dq
+
+The same commands ran on ``build/netlist/leg.spice`` for the schematic, and
+``period.sp`` at ss_cold and ff_hot once each. The operating point came from a
+copy of ``pulse.sp`` whose control block holds ``op`` alone.

@@ -423,30 +423,32 @@ other corner was run, and neither deck is part of the sign-off configuration.
 4 Leg Study
 ===========
 
-The leg with ``adapt`` now exists as a schematic, with its benches
-(``doc/benches.rst``, Section 4). The runs that now cover the findings of the
-first two reviews and the changed plan are listed below with their state on
-the schematic at every corner.
+The leg with ``adapt`` is laid out (``doc/blocks.rst``) and its benches run on
+the extracted leg (``doc/benches.rst``, Section 4). The runs that now cover the
+findings of the first two reviews and the changed plan are listed below with
+their state on the extracted leg at every corner.
 
 ========  ===================================================  =========================================
-finding   run                                                  state on the schematic
+finding   run                                                  state on the extracted leg
 ========  ===================================================  =========================================
-R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (5.93 V, finding L1)
+R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (8.17 V, L1 and L2)
 R2        ``legramp``, ``legforced``                           off stacks rest at 3.00 V a device
-R3        ``legforced``                                        3.21 V to 3.31 V, unmet at ss_cold by 7 mV
-R5        ``legorder``, ``legstress`` with 0.5 ns drives       unmet at the source turn-on (L1)
+R3        ``legforced``                                        3.30 V to 3.46 V, unmet on the replica's
+                                                               R1 (finding L3)
+R5        ``legorder``, ``legstress`` with 0.5 ns drives       unmet at the source turn-on (L1, L2)
 R6        ``legramp``, 10 µs and 100 µs, VL early and late     met, 3.00 V at every corner
 S3        ``legramp``, ``legforced``                           off stacks 3.00 V a device, met
-M1        ``legstress`` at code 6                              PMOS stack drops 0.19 V to 0.23 V, met
+M1        ``legstress`` at code 6                              PMOS stack drops 0.21 V to 0.26 V, met
 T1        ``legorder``, ``legstress`` excursion                0.40 V to 0.51 V past a rail, unmet
-T2        ``legorder`` dQ                                      order A 19 pC to 30 pC, order B 9.8 pC
+T2        ``legorder`` dQ                                      order A 18 pC to 31 pC, order B 9.2 pC
                                                                or less, order B chosen
-T5        ``legsnk``                                           SNK ceiling 1.57 V to 1.63 V, met
+T5        ``legsnk``                                           SNK ceiling 1.55 V to 1.61 V, met
 ========  ===================================================  =========================================
 
 S5 waits for the shifters, which time both phases through one path.
 
-The leg study found one more case, listed below.
+The leg study found the cases listed below. L2 and L3 came from the extracted
+leg.
 
 .. list-table::
    :header-rows: 1
@@ -473,3 +475,29 @@ The leg study found one more case, listed below.
        changes the architecture and goes to a design review before it is
        built.
      - ``legorder``, ``legstress``
+   * - L2
+     - When P1 turns on with its electrode near 0 V, P12 and P23 rise by
+       7 V in 0.3 ns while P34 still rests near 3 V. The gate charge of P3's
+       40 fingers lifts CP from 6 V to 11.2 V, because ``adapt``'s clamps
+       (MA, MC and MF, 10 µm and 20 µm at microamperes of bias) reach CP
+       through the channel's wiring and cannot hold it. P3 sees 8.17 V from
+       gate to drain at ss_cold on the extracted leg, against 5.93 V on the
+       schematic.
+     - blocks rows 3 and 3a
+     - Part of the fix of L1. Either hold each middle gate with a clamp
+       sized for the gate charge of its stack device, or slow the P1 edge
+       of ``lsh`` until the stack nodes follow within the clamps' reach,
+       and take the charge of each gate net from the extracted leg.
+     - ``legorder``, ``legstress``
+   * - L3
+     - Nothing but leakage sets the replica's node R12, between R1 (gate
+       and source on GND) and R2 (gate on T1). With the electrode at 12 V
+       it rests at 3.30 V to 3.46 V on the extracted leg, and at 4.15 V on
+       the schematic with the well junctions, where R2's tub couples it up
+       with the electrode.
+     - blocks row 3
+     - Make R1 leak more than R2 at equal gate drive, for example with R1
+       several times wider than R2 or with its gate a few hundred mV above
+       GND, so that R12 settles at or below T1. The same balance sets N12 of
+       the real NMOS stack, which wants the same check.
+     - ``legforced``

@@ -18,16 +18,14 @@
 * Supplies and taps
 * ============================================================================
 
-* Each supply and tap has 1 Ohm of source resistance and VCC 10 nF of
-* decoupling, which the solver needs at the switch edges and which move no
-* figure by more than millivolts. With 1 nF, runs on the extracted leg
-* stopped with a time step too small at the discharge edge.
-vcc   vccs 0  {vcc}
+* VCC is ideal. Each tap has 1 Ohm of source resistance, which the solver
+* needs at the switch edges and which moves no figure by more than
+* millivolts. A VCC behind 1 Ohm and its decoupling stopped runs on the
+* extracted leg with a time step too small at the source stack's edges.
+vcc   vcc  0  {vcc}
 vt1   t1s  0  {vcc / 4}
 vt2   t2s  0  {vcc / 2}
 vt3   t3s  0  {3 * vcc / 4}
-rcc   vccs vcc 1
-ccc   vcc  0  10n
 rt1   t1s  t1  1
 rt2   t2s  t2  1
 rt3   t3s  t3  1
@@ -66,12 +64,11 @@ vdis  dis  0  pwl(0 1 {t_init} 1 {t_init + t_edge} 0 {t_dis} 0 {t_dis + t_edge} 
 * Switch drives and sink
 * ============================================================================
 * P1 is off at VCC and on at T3, N1 off at 0 V and on at VL. The P1 drives
-* follow the supply and tap sources ahead of their 1 Ohm: a drive that follows
-* the VCC node itself stopped runs on the extracted leg with a time step too
-* small at the turn-on of the source stack.
+* follow the T3 source ahead of its 1 Ohm, so that no drive moves with the
+* current the bridge draws.
 
-bgpa  gpa  0  v = v(vccs) - (v(vccs) - v(t3s)) * v(sa)
-bgpb  gpb  0  v = v(vccs) - (v(vccs) - v(t3s)) * v(sb)
+bgpa  gpa  0  v = v(vcc) - (v(vcc) - v(t3s)) * v(sa)
+bgpb  gpb  0  v = v(vcc) - (v(vcc) - v(t3s)) * v(sb)
 bgna  gna  0  v = v(vl) * v(ka)
 bgnb  gnb  0  v = v(vl) * v(kb)
 * The sink stands in for dac3, and disch for a switch of about 100 Ohm that

@@ -88,7 +88,7 @@ The documents in `doc/` are listed below.
 |----------------------|-------------------------------------------------------------|
 | `cells.rst`          | construction, ports, areas and current density of the cells |
 | `blocks.rst`         | composition of blocks, strap widths, the layouts of adapt and leg |
-| `benches.rst`        | stack on-resistance, headroom and CPU time per period       |
+| `benches.rst`        | stack on-resistance, headroom, CPU time, and the leg benches on the extracted leg |
 | `design_review.rst`  | every review finding with its fix, coverage and state       |
 | `wells.rst`          | the isolated-well check and the well junction netlists      |
 | `kitlvs.rst`         | the kit's KLayout LVS, its pass line and the pins it compares |
