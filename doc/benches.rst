@@ -356,15 +356,15 @@ switches the sink stack and the sink current first and the source stack
 orders on the extracted leg are given below. dQ is the charge through Rs from
 the start of the cathodic phase to the start of the discharge, thesis load.
 
-=========  ==========  ==========  ===========  ===========  ==========  ==========
-corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A dQ code 6 B
-=========  ==========  ==========  ===========  ===========  ==========  ==========
-tt         6.011 V     6.271 V     28.09 pC     -0.68 pC     21.53 pC    -5.99 pC
-ss_cold    8.116 V     8.097 V     31.15 pC     3.58 pC      28.50 pC    -2.29 pC
-ff_hot     5.707 V     6.099 V     28.78 pC     -0.91 pC     18.00 pC    -9.22 pC
-sf         5.758 V     6.135 V     27.78 pC     -0.86 pC     20.29 pC    -4.02 pC
-fs         6.681 V     6.690 V     29.18 pC     0.17 pC      23.43 pC    -6.03 pC
-=========  ==========  ==========  ===========  ===========  ==========  ==========
+=========  ==========  ==========  ===========  ===========  ===========  ===========
+corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A  dQ code 6 B
+=========  ==========  ==========  ===========  ===========  ===========  ===========
+tt         6.011 V     6.271 V     28.09 pC     -0.68 pC     21.53 pC     -5.99 pC
+ss_cold    8.116 V     8.097 V     31.15 pC     3.58 pC      28.50 pC     -2.29 pC
+ff_hot     5.707 V     6.099 V     28.78 pC     -0.91 pC     18.00 pC     -9.22 pC
+sf         5.758 V     6.135 V     27.78 pC     -0.86 pC     20.29 pC     -4.02 pC
+fs         6.681 V     6.690 V     29.18 pC     0.17 pC      23.43 pC     -6.03 pC
+=========  ==========  ==========  ===========  ===========  ===========  ===========
 
 Order B stays chosen. Its dQ is 3.6 pC or less at code 1 and 2.3 pC to 9.2 pC
 at code 6, against 18 pC to 31 pC for order A, which lifts the sink electrode

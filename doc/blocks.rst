@@ -27,15 +27,15 @@ the source and drain exits of equal fingers line up.
 
 Routing uses the two metals above the cells. The table lists what each carries.
 
-==============  =========  ===================================================
-part            metal      runs
-==============  =========  ===================================================
-track           Metal2     along a channel between two rows, or above a row
-spine           Metal3     up the left or right side of the rows
-vertical strap  Metal3     from a port to a track, or from a track to a pin
-side strap      the port's from a side port to a spine or to the block edge
-link            Metal2     straight across the gap between two facing exits
-==============  =========  ===================================================
+==============  ==========  ===================================================
+part            metal       runs
+==============  ==========  ===================================================
+track           Metal2      along a channel between two rows, or above a row
+spine           Metal3      up the left or right side of the rows
+vertical strap  Metal3      from a port to a track, or from a track to a pin
+side strap      the port's  from a side port to a spine or to the block edge
+link            Metal2      straight across the gap between two facing exits
+==============  ==========  ===================================================
 
 A port on the north or south side of a cell rises or falls to the track of its
 net in the channel it faces. A side port joins the facing port of its
@@ -118,16 +118,16 @@ lets four pairs of neighbours share an exit (CN, T2, CP and B), and the replica
 R1 to R4 is chained like a stack. R4's tub sits on the electrode and is the
 only well with a PWell:block ring. A p-tap ring on GND closes the cell.
 
-=====  ======  =====================================
-pin    side    reached from
-=====  ======  =====================================
-EL     east    the drain exit of R4
-T2 T3  north   their tracks
-CP P23 north   their tracks
-T1 CN  south   their tracks, over the row of devices
-B      south   its track, over the row of devices
-GND    west    the substrate ring
-=====  ======  =====================================
+======  ======  =====================================
+pin     side    reached from
+======  ======  =====================================
+EL      east    the drain exit of R4
+T2 T3   north   their tracks
+CP P23  north   their tracks
+T1 CN   south   their tracks, over the row of devices
+B       south   its track, over the row of devices
+GND     west    the substrate ring
+======  ======  =====================================
 
 The cell is 95.6 µm by 29.4 µm, 2813.5 µm² (``signoff run``, 2026-12-20).
 

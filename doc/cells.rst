@@ -61,16 +61,16 @@ laid them out).
 ==============  ==========================================  ===================  ============
 cell            devices (W / L, fingers)                    ports                area (µm²)
 ==============  ==========================================  ===================  ============
-``nmos_tub``    M1 hv NMOS 10 / 0.6 µm, 2, with block ring  D G S GND           196.19
-``pmos_well``   M1 hv PMOS 20 / 0.5 µm, 2                   D G S GND           187.25
-``guard_nmos``  M1 hv NMOS 10 / 0.6 µm, 2, bulk on GND      D G S GND VDDH      107.21
-``stack_n4``    N1 to N4 hv NMOS 200 / 0.6 µm, 20 each      SNK G1 to G4 n12    2350.9
+``nmos_tub``    M1 hv NMOS 10 / 0.6 µm, 2, with block ring  D G S GND            196.19
+``pmos_well``   M1 hv PMOS 20 / 0.5 µm, 2                   D G S GND            187.25
+``guard_nmos``  M1 hv NMOS 10 / 0.6 µm, 2, bulk on GND      D G S GND VDDH       107.21
+``stack_n4``    N1 to N4 hv NMOS 200 / 0.6 µm, 20 each      SNK G1 to G4 n12     2350.9
                                                             n23 n34 EL GND
-``stack_p4``    P1 to P4 hv PMOS 400 / 0.5 µm, 40 each      VCC G1 to G4 p12    3224.5
+``stack_p4``    P1 to P4 hv PMOS 400 / 0.5 µm, 40 each      VCC G1 to G4 p12     3224.5
                                                             p23 p34 EL GND
-``adapt``       MA to MF hv MOS 20 and 10 / 0.5 and 0.6     EL T1 T2 T3 P23 B   2813.5
+``adapt``       MA to MF hv MOS 20 and 10 / 0.5 and 0.6     EL T1 T2 T3 P23 B    2813.5
                 µm, replica R1 to R4 hv NMOS 10 / 0.6 µm    CN CP GND
-``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1    14933
+``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1     14933
                                                             GN1 EL SNK GND
 ==============  ==========================================  ===================  ============
 
