@@ -412,10 +412,8 @@ def lay_rows(block, rows, plan):
         nets = list(block.channels[row]) if row < len(block.channels) else []
         y = top + CHANNEL_MARGIN
         for net in nets:
-            if net not in block.nets:
-                raise BlockError(f"{block.cell}: channel {row} has a track for {net}, which is no net of the description")
-            if (row, net) in plan.tracks:
-                raise BlockError(f"{block.cell}: channel {row} has two tracks for {net}")
+            lane(block, plan.tracks, (row, net), net, f"channel {row} has a track for {net}",
+                 f"channel {row} has two tracks for {net}")
             width = net_width(block, net, ROUTE_LAYER)
             plan.tracks[(row, net)] = {"y": (y, y + width), "x": None}
             y += width + TRACK_SPACE
@@ -425,15 +423,20 @@ def lay_rows(block, rows, plan):
     check_overlaps(block, [item for members_of_row in rows for item in members_of_row])
 
 
+def lane(block, lanes, key, net, what, twice):
+    """A track or spine must carry a net of the description, once."""
+    if net not in block.nets:
+        raise BlockError(f"{block.cell}: {what}, which is no net of the description")
+    if key in lanes:
+        raise BlockError(f"{block.cell}: {twice}")
+
+
 def lay_spines(block, items, plan):
     for side, nets in (("W", block.left), ("E", block.right)):
         edge = (min(item.outline.left for item in items) - SPINE_MARGIN if side == "W"
                 else max(item.outline.right for item in items) + SPINE_MARGIN)
         for net in nets:
-            if net not in block.nets:
-                raise BlockError(f"{block.cell}: a spine for {net}, which is no net of the description")
-            if (side, net) in plan.spines:
-                raise BlockError(f"{block.cell}: two spines for {net} on side {side}")
+            lane(block, plan.spines, (side, net), net, f"a spine for {net}", f"two spines for {net} on side {side}")
             width = net_width(block, net, CROSS_LAYER)
             x = (edge - width, edge) if side == "W" else (edge, edge + width)
             plan.spines[(side, net)] = {"x": x, "y": None}
