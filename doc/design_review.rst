@@ -404,7 +404,7 @@ with VDD at 1.08 V in every mismatch sample.
 3 Runs
 ======
 
-Both review decks are run from the project root as shown below.
+The review decks are run from the project root as shown below.
 
 .. code-block:: sh
 
@@ -417,8 +417,9 @@ its own (``REVIEW_RUN_DIR``, or a new folder under ``TMPDIR``), sets
 ``.spiceinit`` or a deck is missing, when ngspice exits with an error or runs
 out of time, when the log holds an error line, and when a deck prints no
 figure or a figure that is not a number. The figures of Sections 2.3 and 2.4
-come from the run of 2026-12-20 with ngspice-45, which exited with 0. No
-other corner was run, and neither deck is part of the sign-off configuration.
+come from the run of 2026-12-20 with ngspice-45, which exited with 0, and
+those of finding L4 from a later run of the same day. No other corner was
+run, and no review deck is part of the sign-off configuration.
 
 4 Leg Study
 ===========
@@ -448,7 +449,9 @@ T5        ``legsnk``                                           SNK ceiling 1.55 
 S5 waits for the shifters, which time both phases through one path.
 
 The leg study found the cases listed below. L2 and L3 came from the extracted
-leg.
+leg, and L4 from its tap charge on a stand-in tap generator
+(``benches/review/l4_tap_droop.sp``, run with ``benches/review/run.sh`` at tt
+on 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -501,3 +504,18 @@ leg.
        GND, so that R12 settles at or below T1. The same balance sets N12 of
        the real NMOS stack, which wants the same check.
      - ``legforced``
+   * - L4
+     - The taps must carry the leg's edge charge. In one period at code 6
+       the extracted leg draws 6.3 pC from T1 and returns 2.4 pC to T2 and
+       3.8 pC to T3, with peaks of 9 mA to 17 mA in the nanosecond after
+       the source stack turns on. A stand-in generator (rppd ladder with
+       diode-biased push-pull followers of 2 µA) holds its taps within
+       10 mV of k x VCC / 4 at rest, but under that charge T1 droops by
+       0.25 V with 10 pF between neighbouring levels, 0.077 V with 30 pF and
+       0.017 V with 100 pF. 30 pF per level of hv MOS capacitance is about
+       25,000 µm² in all.
+     - blocks rows 3 and 3d
+     - Size the decoupling of ``tapgen`` together with the fix of L1 and
+       L2, which sets the charge the taps must carry, and with the edge
+       time of ``lsh``, and weigh it against the area row.
+     - ``benches/review/l4_tap_droop.sp``
