@@ -244,7 +244,7 @@ def device_art(block, item, instance):
         raise BlockError(f"{block.cell}: {item.name} has its bulk on {instance.b}, not on its source {instance.s}")
     well_net = instance.d if kind == "tub" else instance.s
     if well_net not in block.plan:
-        raise BlockError(f"{block.cell}: the plan gives no highest voltage for {well_net}, the well net of {item.name}")
+        raise BlockError(f"{block.cell}: the supply plan gives no highest voltage for {well_net}, the well net of {item.name}")
     device = mos(stack.MODELS_BY_NAME[instance.model], stack.nm(instance.w * instance.m), stack.nm(instance.l),
                  instance.fingers * instance.m)
     placed = place_device(item.name, device, kind, instance.s, instance.d, block.plan[well_net] > HIGH_WELL)
