@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# devices.py    multi-finger hv NMOS and PMOS in klayout.db
+# devices.py    hv NMOS and PMOS and the rppd resistor in klayout.db
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -116,3 +116,115 @@ def hv_nmos(width, length, fingers=1):
 
 def hv_pmos(width, length, fingers=1):
     return mos("pmos", width, length, fingers)
+
+
+# ============================================================================
+# rppd
+# ============================================================================
+
+RPPD_MODEL = "rppd"
+
+# Fixed offsets of the resistor (nm)
+HEAD              = tech.RPPD_C + tech.CNTB_A + tech.CNTB_D             # body end to the end of the head poly
+TERMINAL_OVER_BAR = (tech.V1_A + 2 * tech.V1_C1 - tech.CNTB_A) // 2     # Metal1 beyond the bar, so a Via1 lands
+WIDE_SPACE        = tech.SAL_C + tech.SAL_D                             # least space once a bend row meets a head
+
+
+@dataclasses.dataclass
+class Rppd:
+    """One drawn rppd. The first stripe's body spans (0, 0) to (width, length)."""
+
+    width: int
+    length: int          # of each stripe, nm
+    bends: int
+    space: int           # poly space between stripes
+    art: Art
+    plus: db.Box         # Metal1 over the head of the first stripe
+    minus: db.Box        # Metal1 over the head of the last stripe
+    body: db.Box         # PolyRes, stripes and bends
+
+    @property
+    def model(self):
+        return RPPD_MODEL
+
+    @property
+    def stripes(self):
+        return self.bends + 1
+
+
+def check_rppd(width, length, bends, space):
+    sizes = tech.SG13_RPPD
+    for name, value, low, high in (("W", width, tech.RPPD_A, sizes["max_width"]),
+                                   ("L", length, tech.RPPD_E, sizes["max_length"]),
+                                   ("space", space, tech.GAT_B, sizes["max_space"])):
+        if not isinstance(value, int) or value % tech.GRID:
+            raise ValueError(f"rppd: {name} of {value} nm is not a whole number on the 5 nm grid")
+        if not low <= value <= high:
+            raise ValueError(f"rppd: {name} of {value} nm is outside {low} nm to {high} nm")
+    if not isinstance(bends, int) or not 0 <= bends <= sizes["max_bends"]:
+        raise ValueError(f"rppd: bends must be a whole number from 0 to {sizes['max_bends']}, not {bends}")
+
+    # With two bends or more a bend row runs beside a head, and its SalBlock
+    # must clear the head's poly and contact bar (Sal.d, Sal.e).
+    if bends >= 2 and space < WIDE_SPACE:
+        raise ValueError(f"rppd: {bends} bends need a space of {WIDE_SPACE} nm or more, not {space} nm")
+
+
+def head(art, left, width, edge, outward):
+    """Poly, contact bar and Metal1 of one head beyond a body end; returns the Metal1."""
+    def rows(near, far):
+        return sorted((edge + outward * near, edge + outward * far))
+
+    bottom, top = rows(0, HEAD)
+    art.box(tech.GATPOLY, left, bottom, left + width, top)
+    bottom, top = rows(tech.RPPD_C, tech.RPPD_C + tech.CNTB_A)
+    art.box(tech.CONT, left + tech.CNTB_D, bottom, left + width - tech.CNTB_D, top)
+    return art.box(tech.METAL1, left + tech.CNTB_D - tech.M1_C1, bottom - TERMINAL_OVER_BAR,
+                   left + width - tech.CNTB_D + tech.M1_C1, top + TERMINAL_OVER_BAR)
+
+
+def rppd(width, length, bends=0, space=tech.GAT_B):
+    """Draw an rppd of stripe width W and stripe length L (nm) folded by poly bends.
+
+    W, L, bends and space are the kit's w, l, b and ps. Stripes alternate up
+    and down from the left, and the first head is below the first stripe. No
+    NWell is drawn, because each resistor's own well and tie come from its cell.
+    """
+    check_rppd(width, length, bends, space)
+    art = Art()
+    pitch = width + space
+    stripes = bends + 1
+    right = (stripes - 1) * pitch + width
+
+    # stripes and bends
+    for n in range(stripes):
+        art.box(tech.POLYRES, n * pitch, 0, n * pitch + width, length)
+    top_bends = [n for n in range(bends) if n % 2 == 0]
+    bottom_bends = [n for n in range(bends) if n % 2 == 1]
+    for n in top_bends:
+        art.box(tech.POLYRES, n * pitch, length, (n + 1) * pitch + width, length + width)
+    for n in bottom_bends:
+        art.box(tech.POLYRES, n * pitch, -width, (n + 1) * pitch + width, 0)
+    body = art.bbox(tech.POLYRES)
+
+    # heads
+    plus = head(art, 0, width, 0, -1)
+    last = (stripes - 1) * pitch
+    minus = head(art, last, width, 0, -1) if stripes % 2 == 0 else head(art, last, width, length, 1)
+
+    # SalBlock over the body, one row over each side's bends. It stops at the
+    # head edges, because Rppd.c holds the contact bar exactly 0.2 um away.
+    art.box(tech.SALBLOCK, -tech.SAL_C, 0, right + tech.SAL_C, length)
+    if top_bends:
+        art.box(tech.SALBLOCK, top_bends[0] * pitch - tech.SAL_C, length,
+                (top_bends[-1] + 1) * pitch + width + tech.SAL_C, length + width + tech.SAL_C)
+    if bottom_bends:
+        art.box(tech.SALBLOCK, bottom_bends[0] * pitch - tech.SAL_C, -width - tech.SAL_C,
+                (bottom_bends[-1] + 1) * pitch + width + tech.SAL_C, 0)
+
+    # implant and block, one rectangle each so no notch forms between heads and bends
+    poly = art.bbox(tech.POLYRES, tech.GATPOLY)
+    art.add(tech.PSD, poly.enlarged(tech.RPPD_B, tech.RPPD_B))
+    art.add(tech.EXTBLOCK, poly.enlarged(tech.RPPD_D, tech.RPPD_D) + art.bbox(tech.SALBLOCK))
+    art.label(RPPD_MODEL, tech.TEXT, width // 2, length // 2)
+    return Rppd(width, length, bends, space, art, plus, minus, body)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# peers.py    genstack hv devices against the kit's SG13_dev PCells
+# peers.py    genstack devices against the kit's SG13_dev PCells
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -26,27 +26,41 @@ MISSES      = ROOT / "benches/peers/misses.txt"
 KIT_KLAYOUT = Path("ihp-sg13g2/libs.tech/klayout")
 KIT_LVS     = KIT_KLAYOUT / "tech/lvs/run_lvs.py"
 KIT_LIBRARY = KIT_KLAYOUT / "python/sg13g2_pycell_lib"
+KIT_NGSPICE = Path("ihp-sg13g2/libs.tech/ngspice")
+KIT_MODELS  = KIT_NGSPICE / "models/cornerRES.lib"
 
 TOLERANCE   = 0.01          # relative, on every extracted figure
 REPEATS     = 3             # draws per device, the median is kept
 ROW_GAP     = 10000         # nm between devices in the extraction layout
 RUN_TIMEOUT = 900           # s for one klayout run
 IMPLICIT    = "*"           # every label joins the shapes that carry it
+RES_CORNER  = "res_typ"
+RES_VOLTS   = 1.0           # across each resistor, its bulk on the higher end
+RES_TEMP    = 27            # degC
 
+RESISTOR = "rppd"
 FIGURES  = ("W", "L", "AS", "AD", "PS", "PD")
 VERDICTS = FIGURES + ("model", "fingers", "footprint", "refused")
-KIT_CELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
+RES_PARAMETERS = ("w", "l", "ps", "b")
+RES_FIGURES    = RES_PARAMETERS + ("R",)
+RES_VERDICTS   = RES_FIGURES + ("model", "devices", "footprint", "refused")
+KIT_CELLS = {"nmos": "nmosHV", "pmos": "pmosHV", RESISTOR: "rppd"}
 DRAW = {"nmos": devices.hv_nmos, "pmos": devices.hv_pmos}
 MODELS = devices.MODELS
 FOOTPRINT_LAYERS = (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.NSD, tech.PSD, tech.THICKGATEOX, tech.METAL1)
+RES_FOOTPRINT_LAYERS = (tech.GATPOLY, tech.POLYRES, tech.CONT, tech.PSD, tech.SALBLOCK, tech.EXTBLOCK, tech.METAL1)
 DRAWN_LAYERS = (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.THICKGATEOX)
-KIT_LAYERS = {"nmos": DRAWN_LAYERS, "pmos": DRAWN_LAYERS + (tech.PSD, tech.NWELL)}
+KIT_LAYERS = {"nmos": DRAWN_LAYERS, "pmos": DRAWN_LAYERS + (tech.PSD, tech.NWELL),
+              RESISTOR: (tech.GATPOLY, tech.POLYRES, tech.CONT, tech.METAL1, tech.PSD, tech.SALBLOCK, tech.EXTBLOCK)}
 
 # Size table (nm)
 FINGER_WIDTHS = (300, 1000, 5000, 10000)
 LENGTHS       = {"nmos": (450, 600, 1000, 2000), "pmos": (400, 500, 1000, 2000)}
 FINGER_COUNTS = (1, 2, 4)
 STACK_SIZES   = (("nmos", 10000, 600, 20), ("pmos", 10000, 500, 40))
+RES_WIDTHS    = (500, 1000, 2000)
+RES_LENGTHS   = (5000, 20000, 100000)
+RES_FOLDED    = ((500, 20000, 1, 180), (500, 48000, 19, 400), (500, 20000, 3, 180))   # w, l, bends, space
 
 
 class PeerError(Exception):
@@ -68,6 +82,32 @@ class Size:
     def width(self):
         return self.finger * self.fingers
 
+    def kit_parameters(self):
+        return {"w": micro(self.width), "l": micro(self.length), "ng": str(self.fingers)}
+
+    def draw(self):
+        return DRAW[self.kind](self.width, self.length, self.fingers)
+
+
+@dataclass(frozen=True)
+class ResistorSize:
+    width: int
+    length: int      # of each stripe
+    bends: int = 0
+    space: int = tech.GAT_B
+
+    kind = RESISTOR
+
+    @property
+    def key(self):
+        return f"{RESISTOR}_w{self.width}_l{self.length}_b{self.bends}" + (f"_s{self.space}" if self.bends else "")
+
+    def kit_parameters(self):
+        return {"w": micro(self.width), "l": micro(self.length), "b": str(self.bends), "ps": micro(self.space)}
+
+    def draw(self):
+        return devices.rppd(self.width, self.length, self.bends, self.space)
+
 
 @dataclass
 class Finger:
@@ -82,11 +122,28 @@ class Finger:
 
 
 @dataclass
+class Resistor:
+    name: str
+    ends: tuple
+    bulk: str
+    model: str
+    values: dict
+    line: int
+
+
+@dataclass
 class Extracted:
     model: str
     fingers: int
     lengths: list
     values: dict     # W, AS, AD, PS, PD summed over the fingers
+
+
+@dataclass
+class ExtractedResistor:
+    model: str
+    devices: int
+    values: dict     # w, l, ps, b and m of the first device, R once measured
 
 
 @dataclass
@@ -112,7 +169,13 @@ def size_table():
              for finger in FINGER_WIDTHS
              for length in LENGTHS[kind]
              for fingers in FINGER_COUNTS]
-    return sizes + [Size(*size) for size in STACK_SIZES]
+    sizes += [Size(*size) for size in STACK_SIZES]
+    sizes += [ResistorSize(width, length) for width in RES_WIDTHS for length in RES_LENGTHS]
+    return sizes + [ResistorSize(*size) for size in RES_FOLDED]
+
+
+def kind_of(key):
+    return key.split("_", 1)[0]
 
 
 def micro(nm):
@@ -157,8 +220,8 @@ def read_lines(path):
 
 
 def parse_netlist(path):
-    """The M lines of an extracted netlist; any other element or a garbled line is an error."""
-    fingers = []
+    """The M and R lines of an extracted netlist; any other element or a garbled line is an error."""
+    elements = []
     depth = 0
     seen_subckt = False
     for number, line in read_lines(path):
@@ -176,12 +239,29 @@ def parse_netlist(path):
         elif head == ".end" and not depth:
             continue
         elif head.startswith("m") and depth:
-            fingers.append(parse_mos(tokens, where, number))
+            elements.append(parse_mos(tokens, where, number))
+        elif head.startswith("r") and depth:
+            elements.append(parse_resistor(tokens, where, number))
         else:
             raise PeerError(f"{where}: line not understood: {line[:60]}")
     if not seen_subckt or depth:
         raise PeerError(f"{path}: no complete .SUBCKT block")
-    return fingers
+    return elements
+
+
+def parse_parameters(tokens, where):
+    values = {}
+    for token in tokens:
+        key, equals, text = token.partition("=")
+        value = parse_value(text) if equals else None
+        if value is None:
+            raise PeerError(f"{where}: parameter {token!r} is not NAME=NUMBER")
+        values[key] = value
+    return values
+
+
+def unescape(net):
+    return net.replace("\\", "")
 
 
 def parse_mos(tokens, where, number):
@@ -191,18 +271,23 @@ def parse_mos(tokens, where, number):
     # The kit's writer gives the nets in KLayout's terminal order S G D B,
     # not in the SPICE order D G S B, and AS belongs to the first net.
     name, source, gate, drain, bulk, model = tokens[:6]
-    values = {}
-    for token in tokens[6:]:
-        key, equals, text = token.partition("=")
-        value = parse_value(text) if equals else None
-        if value is None:
-            raise PeerError(f"{where}: parameter {token!r} is not NAME=NUMBER")
-        values[key.upper()] = value
+    values = {key.upper(): value for key, value in parse_parameters(tokens[6:], where).items()}
     missing = [figure for figure in FIGURES if figure not in values]
     if missing:
         raise PeerError(f"{where}: {name} lacks {', '.join(missing)}")
-    unescape = lambda net: net.replace("\\", "")
     return Finger(name, unescape(drain), unescape(gate), unescape(source), unescape(bulk), model, values, number)
+
+
+def parse_resistor(tokens, where, number):
+    if len(tokens) < 5 or any("=" in token for token in tokens[:5]):
+        raise PeerError(f"{where}: resistor line needs three nets and a model")
+    name, first, second, bulk, model = tokens[:5]
+    values = {key.lower(): value for key, value in parse_parameters(tokens[5:], where).items()}
+    missing = [parameter for parameter in RES_PARAMETERS if parameter not in values]
+    if missing:
+        raise PeerError(f"{where}: {name} lacks {', '.join(missing)}")
+    values.setdefault("m", 1.0)
+    return Resistor(name, (unescape(first), unescape(second)), unescape(bulk), model, values, number)
 
 
 def terminal_of(net):
@@ -245,8 +330,47 @@ def gather(fingers, keys, side, path):
     return result
 
 
+def end_of(net):
+    key, _, end = net.rpartition("_")
+    return (key, end) if key and end in ("PLUS", "MINUS") else (None, None)
+
+
+def gather_resistors(resistors, keys, side, path):
+    """Join each resistor to its size by its PLUS and MINUS labels."""
+    found = {}
+    for resistor in resistors:
+        (first_key, first_end), (second_key, second_end) = map(end_of, resistor.ends)
+        where = f"{path}:{resistor.line}: {resistor.name}"
+        if first_key is None and second_key is None:
+            raise PeerError(f"{where} is tied to no device label ({', '.join(resistor.ends)})")
+        if first_key != second_key or {first_end, second_end} != {"PLUS", "MINUS"}:
+            raise PeerError(f"{where} joins {resistor.ends[0]} to {resistor.ends[1]}")
+        if first_key not in keys:
+            raise PeerError(f"{where} carries label {first_key}, which is not among the sizes of this run")
+        found.setdefault(first_key, []).append(resistor)
+
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise PeerError(f"{side} extraction {path} lacks device {', '.join(missing)}")
+
+    result = {}
+    for key, members in found.items():
+        models = {resistor.model for resistor in members}
+        if len(models) > 1:
+            raise PeerError(f"{side} device {key} extracts as {', '.join(sorted(models))}")
+        result[key] = ExtractedResistor(models.pop(), len(members), dict(members[0].values))
+    return result
+
+
 def read_extraction(path, keys, side):
-    return gather(parse_netlist(path), keys, side, path)
+    elements = parse_netlist(path)
+    fingers = [element for element in elements if isinstance(element, Finger)]
+    resistors = [element for element in elements if isinstance(element, Resistor)]
+    mos_keys = [key for key in keys if kind_of(key) != RESISTOR]
+    resistor_keys = [key for key in keys if kind_of(key) == RESISTOR]
+    result = gather(fingers, mos_keys, side, path)
+    result.update(gather_resistors(resistors, resistor_keys, side, path))
+    return result
 
 
 # ============================================================================
@@ -269,6 +393,8 @@ def area(box):
 
 def compare(row):
     """Fill the row's figures and failures from its two sides."""
+    if row.size.kind == RESISTOR:
+        return compare_resistor(row)
     kit, ours = row.kit.extracted, row.ours.extracted
     size = row.size
 
@@ -301,9 +427,45 @@ def compare(row):
         if not within(kit_value, our_value):
             row.failures[figure] = f"{figure} {deviation(kit_value, our_value):+.2f} % from the kit"
 
+    compare_footprint(row)
+    return row
+
+
+def compare_footprint(row):
     if area(row.ours.box) > area(row.kit.box):
         row.failures["footprint"] = (f"box {area(row.ours.box):.3f} um2 against the kit's "
                                      f"{area(row.kit.box):.3f} um2")
+
+
+def compare_resistor(row):
+    kit, ours = row.kit.extracted, row.ours.extracted
+    size = row.size
+
+    # the kit is the reference, so a fault in it stops the run
+    if kit.devices != 1:
+        raise PeerError(f"kit device {size.key} extracts as {kit.devices} devices, not 1")
+    if kit.model != devices.RPPD_MODEL:
+        raise PeerError(f"kit device {size.key} extracts as {kit.model}, not {devices.RPPD_MODEL}")
+    if kit.values["b"] != size.bends or not within(size.width * 1e-9, kit.values["w"], 1e-9):
+        raise PeerError(f"kit device {size.key} extracts with w={kit.values['w']:g} and b={kit.values['b']:g}")
+    for side, extracted in (("kit", kit), ("genstack", ours)):
+        if extracted is not None and "R" not in extracted.values:
+            raise PeerError(f"{side} device {size.key} has no measured resistance")
+    if row.refused:
+        row.failures["refused"] = row.refused
+        row.figures = {figure: (kit.values[figure], None) for figure in RES_FIGURES}
+        return row
+
+    if ours.model != kit.model:
+        row.failures["model"] = f"extracts as {ours.model}, the kit as {kit.model}"
+    if ours.devices != 1:
+        row.failures["devices"] = f"{ours.devices} devices extracted, the kit has 1"
+    for figure in RES_FIGURES:
+        kit_value, our_value = kit.values[figure], ours.values[figure]
+        row.figures[figure] = (kit_value, our_value)
+        if not within(kit_value, our_value):
+            row.failures[figure] = f"{figure} {deviation(kit_value, our_value):+.2f} % from the kit"
+    compare_footprint(row)
     return row
 
 
@@ -330,8 +492,9 @@ def read_misses(path, keys):
         key, figure, reason = fields
         if key not in keys:
             raise PeerError(f"{where}: size {key} is not in the size table")
-        if figure not in VERDICTS:
-            raise PeerError(f"{where}: figure {figure} is not one of {', '.join(VERDICTS)}")
+        verdicts = RES_VERDICTS if kind_of(key) == RESISTOR else VERDICTS
+        if figure not in verdicts:
+            raise PeerError(f"{where}: figure {figure} is not one of {', '.join(verdicts)}")
         if (key, figure) in misses:
             raise PeerError(f"{where}: {key} {figure} is listed twice")
         misses[(key, figure)] = reason
@@ -357,9 +520,9 @@ def judge(rows, misses):
 # Drawing
 # ============================================================================
 
-def footprint(layout, cell):
+def footprint(layout, cell, kind=None):
     box = db.Box()
-    for layer in FOOTPRINT_LAYERS:
+    for layer in RES_FOOTPRINT_LAYERS if kind == RESISTOR else FOOTPRINT_LAYERS:
         index = layout.find_layer(*layer)
         if index is not None:
             box += cell.bbox_per_layer(index)
@@ -410,14 +573,22 @@ def write_kit_layout(gds_path, sizes, out_path, top_name="peers_kit"):
             raise PeerError(f"kit GDS {gds_path} has no cell {size.key}")
         cells.append(layout.cell(size.key))
         check_drawn(layout, cells[-1], KIT_LAYERS[size.kind], "kit")
-    boxes = {size.key: footprint(layout, cell) for size, cell in zip(sizes, cells)}
+    boxes = {size.key: footprint(layout, cell, size.kind) for size, cell in zip(sizes, cells)}
 
     # The PCell pins its first column S and its second D; the columns beyond
     # alternate the same way, as a wired device would join them.
     top = layout.create_cell(top_name)
     metal = layout.layer(*tech.METAL1)
     for size, cell, shift in zip(sizes, cells, stack_rows(top, cells)):
-        columns = sorted(db.Region(cell.begin_shapes_rec(metal)).merged().each(), key=lambda polygon: polygon.bbox().left)
+        pieces = db.Region(cell.begin_shapes_rec(metal)).merged().each()
+        if size.kind == RESISTOR:
+            heads = sorted(pieces, key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+            if len(heads) != 2:
+                raise PeerError(f"kit cell {size.key} has {len(heads)} Metal1 shapes, not two heads")
+            for end, piece in zip(("PLUS", "MINUS"), heads):
+                add_label(layout, top, f"{size.key}_{end}", piece.bbox(), shift)
+            continue
+        columns = sorted(pieces, key=lambda polygon: polygon.bbox().left)
         for index, column in enumerate(columns):
             add_label(layout, top, f"{size.key}_{'SD'[index % 2]}", column.bbox(), shift)
     layout.write(str(out_path))
@@ -430,35 +601,39 @@ def draw_ours(size):
     for _ in range(REPEATS):
         start = time.perf_counter()
         try:
-            mos = DRAW[size.kind](size.width, size.length, size.fingers)
+            device = size.draw()
         except ValueError as error:
             return None, None, None, str(error)
-        layout, cell = views.layout_of(mos.art, size.key)
+        layout, cell = views.layout_of(device.art, size.key)
         elapsed.append(time.perf_counter() - start)
-    return mos, layout, cell, statistics.median(elapsed)
+    return device, layout, cell, statistics.median(elapsed)
 
 
 def write_our_layout(drawn, out_path, top_name="peers_genstack"):
-    """genstack's devices placed apart with S, D and G labels; returns each footprint."""
+    """genstack's devices placed apart with S, D and G or PLUS and MINUS labels; returns each footprint."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     boxes = {}
     cells = []
-    for size, mos, own_layout, own_cell in drawn:
-        boxes[size.key] = footprint(own_layout, own_cell)
+    for size, device, own_layout, own_cell in drawn:
+        boxes[size.key] = footprint(own_layout, own_cell, size.kind)
         cell = layout.create_cell(size.key)
         cell.copy_tree(own_cell)
         if size.kind == "pmos":
             # genstack.wells draws the real well; a plain one is enough to extract
-            cell.shapes(layout.layer(*tech.NWELL)).insert(mos.activ.enlarged(tech.NW_C1, tech.NW_C1))
+            cell.shapes(layout.layer(*tech.NWELL)).insert(device.activ.enlarged(tech.NW_C1, tech.NW_C1))
         cells.append(cell)
 
     top = layout.create_cell(top_name)
-    for (size, mos, _, _), shift in zip(drawn, stack_rows(top, cells)):
-        add_label(layout, top, f"{size.key}_S", mos.source_bar, shift)
-        for strip in mos.drain_strips:
+    for (size, device, _, _), shift in zip(drawn, stack_rows(top, cells)):
+        if size.kind == RESISTOR:
+            add_label(layout, top, f"{size.key}_PLUS", device.plus, shift)
+            add_label(layout, top, f"{size.key}_MINUS", device.minus, shift)
+            continue
+        add_label(layout, top, f"{size.key}_S", device.source_bar, shift)
+        for strip in device.drain_strips:
             add_label(layout, top, f"{size.key}_D", strip, shift)
-        add_label(layout, top, f"{size.key}_G", mos.gate_bar, shift)
+        add_label(layout, top, f"{size.key}_G", device.gate_bar, shift)
     layout.write(str(out_path))
     return boxes
 
@@ -472,14 +647,15 @@ def kit_root():
     if not root:
         raise PeerError("PDK_ROOT is not set")
     root = Path(root)
-    for needed in (KIT_LVS, KIT_LIBRARY / "ihp/nmosHV_code.py", KIT_LIBRARY / "ihp/pmosHV_code.py"):
+    for needed in (KIT_LVS, KIT_LIBRARY / "ihp/nmosHV_code.py", KIT_LIBRARY / "ihp/pmosHV_code.py",
+                   KIT_LIBRARY / "ihp/rppd_code.py", KIT_NGSPICE / ".spiceinit", KIT_MODELS):
         if not (root / needed).is_file():
             raise PeerError(f"the kit file $PDK_ROOT/{needed} is missing")
     return root
 
 
-def require_tools():
-    for tool in ("klayout", "git"):
+def require_tools(resistors=False):
+    for tool in ("klayout", "git") + (("ngspice",) if resistors else ()):
         if shutil.which(tool) is None:
             raise PeerError(f"{tool} is not on PATH")
 
@@ -537,8 +713,7 @@ def finish(process, what, log_path):
 
 def draw_kit(sizes, run_dir, pdk):
     """Draw every size with the kit's PCells in klayout; returns the GDS and the draw times."""
-    specs = [{"name": size.key, "cell": KIT_CELLS[size.kind], "w": micro(size.width),
-              "l": micro(size.length), "ng": str(size.fingers)} for size in sizes]
+    specs = [{"name": size.key, "cell": KIT_CELLS[size.kind], **size.kit_parameters()} for size in sizes]
     sizes_path = run_dir / "kit_sizes.json"
     gds_path = run_dir / "kit_pcells.gds"
     times_path = run_dir / "kit_times.json"
@@ -578,6 +753,72 @@ def start_extraction(gds_path, top, run_dir, pdk):
 
 
 # ============================================================================
+# Resistance
+# ============================================================================
+
+RESULT = re.compile(r"^r(\d+) = (\S+)$")
+NGSPICE_ERROR = re.compile(r"\berror\b|\bfatal\b|unknown subckt|could not find", re.IGNORECASE)
+
+
+def resistance_deck(resistors):
+    """One deck that puts RES_VOLTS across every (key, values) resistor and prints its R."""
+    lines = ["* rppd resistance of extracted devices", f".lib cornerRES.lib {RES_CORNER}", f".temp {RES_TEMP}"]
+    for index, (_, values) in enumerate(resistors):
+        settings = " ".join(f"{name}={values[name]:.12g}" for name in RES_PARAMETERS + ("m",))
+        lines += [f"V{index} p{index} 0 {RES_VOLTS:g}", f"X{index} p{index} 0 p{index} {devices.RPPD_MODEL} {settings}"]
+    lines += [".control", "op"]
+    for index in range(len(resistors)):
+        lines += [f"let r{index} = {RES_VOLTS:g} / -i(V{index})", f"print r{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_resistances(text, count, where):
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        index, value = int(match.group(1)), parse_value(match.group(2))
+        if index >= count or index in found:
+            raise PeerError(f"{where}: unexpected result line {line.strip()!r}")
+        if value is None or not 0 < value < float("inf"):
+            raise PeerError(f"{where}: resistance {match.group(2)!r} of device {index} is not a positive number")
+        found[index] = value
+    missing = [str(index) for index in range(count) if index not in found]
+    if missing:
+        raise PeerError(f"{where}: no resistance printed for device {', '.join(missing)}")
+    return [found[index] for index in range(count)]
+
+
+def measure_resistances(extracted, side, run_dir, pdk):
+    """Set R of every extracted rppd of one side from an ngspice operating point."""
+    resistors = [(key, device.values) for key, device in sorted(extracted.items()) if isinstance(device, ExtractedResistor)]
+    if not resistors:
+        return
+    folder = run_dir / side / "resistance"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk / KIT_NGSPICE / ".spiceinit", folder / ".spiceinit")
+    deck = folder / "resistance.sp"
+    deck.write_text(resistance_deck(resistors))
+    env = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                                timeout=RUN_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise PeerError(f"ngspice on {deck} did not run: {error}")
+    text = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(text)
+    if result.returncode:
+        raise PeerError(f"ngspice on {deck} exited with {result.returncode}; log in {deck.with_suffix('.log')}")
+    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if errors:
+        raise PeerError(f"ngspice on {deck} reported: {errors[0]}")
+    for (key, values), ohms in zip(resistors, read_resistances(text, len(resistors), deck)):
+        values["R"] = ohms
+
+
+# ============================================================================
 # Report
 # ============================================================================
 
@@ -589,10 +830,12 @@ def table(header, rows):
 
 
 SCALES = {"W": 1e6, "L": 1e6, "AS": 1e12, "AD": 1e12, "PS": 1e6, "PD": 1e6}
+RES_SCALES = {"w": 1e6, "l": 1e6, "ps": 1e6, "b": 1, "R": 1e-3}
 
 
-def pair(figure, values):
-    return " / ".join("-" if value is None else f"{value * SCALES[figure]:.3f}" for value in values)
+def pair(figure, values, scales=SCALES):
+    shown = lambda value: "-" if value is None else (f"{value:g}" if figure == "b" else f"{value * scales[figure]:.3f}")
+    return " / ".join(shown(value) for value in values)
 
 
 def box_text(box):
@@ -613,6 +856,9 @@ def verdict(row, misses):
 
 
 def size_columns(size):
+    if size.kind == RESISTOR:
+        return [f"{size.width / 1000:g}", f"{size.length / 1000:g}", str(size.bends),
+                f"{size.space / 1000:g}" if size.bends else "-"]
     return [size.kind, f"{size.finger / 1000:g}", f"{size.length / 1000:g}", str(size.fingers)]
 
 
@@ -657,7 +903,42 @@ METHOD = [
 
     """The draw time is the median of {repeats} draws of one device, each into a new
     layout. For the kit it is the PCell call in klayout, and for genstack it is
-    ``hv_nmos`` or ``hv_pmos`` with ``genstack.views.layout_of`` in Python.""",
+    ``hv_nmos``, ``hv_pmos`` or ``rppd`` with ``genstack.views.layout_of`` in
+    Python.""",
+]
+
+RES_METHOD = [
+    """Every rppd size is drawn by the kit's PCell rppd with w, l, b and ps given as
+    strings, and by ``genstack.devices.rppd``. L is the length of one stripe and
+    the bends are the poly bends b between stripes, as in the PCell. The space is
+    the poly space ps between stripes, and it is left at 0.18 µm for an unbent
+    size. genstack needs a space of 0.4 µm for two bends or more, because a bend
+    row beside a head must keep its SalBlock 0.2 µm from the head's poly and
+    contact (Sal.d, Sal.e). The PCell moves its heads out past the bend rows
+    instead.""",
+
+    """The resistors share the two extraction runs of the MOS devices. Each head
+    carries a Metal1 label made of the size and PLUS or MINUS. The kit's heads are
+    labelled from the bottom, PLUS first, and genstack's PLUS is the head of its
+    first stripe. The deck reports w, l, ps and b. For a bent resistor it takes l
+    as the inner side of an end stripe plus w, so l reads longer than the stripe
+    on both sides.""",
+
+    """The deck gives no resistance, so R is the resistance that the kit's ngspice
+    model gives for the extracted w, l, ps, b and m (``rppd`` from
+    ``cornerRES.lib``, corner {corner}, {temp} °C). It is {volts:g} V divided by
+    the current at that voltage, with the bulk on the higher end, in one ngspice
+    operating point for each side.""",
+
+    """The footprint is the bounding box of GatPoly, PolyRes, Cont, pSD, SalBlock,
+    EXTBlock and Metal1. The PCell also draws HeatRes, a Metal1 pin and a TEXT
+    label, which are left out, and genstack draws no HeatRes and no pin. Neither
+    side has an NWell, because each resistor of the ladder gets its own from its
+    cell.""",
+
+    """A size passes when w, l, ps, b and R of genstack are each within 1 % of the
+    kit's, genstack extracts as exactly one device, and its box has no larger area
+    than the kit's. Refusals and misses are handled as for the MOS devices.""",
 ]
 
 
@@ -665,27 +946,8 @@ def paragraph(text):
     return textwrap.fill(" ".join(text.split()), 80, break_on_hyphens=False, break_long_words=False) + "\n"
 
 
-def report(rows, misses, problems, facts):
-    failed = sum(bool(row.failures) for row in rows)
-    listed = sum(bool(row.failures) and not any((row.size.key, figure) not in misses for figure in row.failures)
-                 for row in rows)
-    rule = "   " + "-" * 76
-    lines = ["..", rule, "   peers.rst    genstack hv devices against the kit's SG13_dev PCells", rule, "",
-             "=" * 15, "Peer Comparison", "=" * 15, ""]
-    lines.append(paragraph(f"This file is generated by ``{facts['command']}`` (``make peers``). It was made on "
-                           f"{facts['date']} with KLayout {facts['klayout']}, from commit {facts['commit']}."))
-
-    lines += ["1 Method", "=" * 8, ""]
-    for text in METHOD:
-        lines.append(paragraph(text.format(implicit=IMPLICIT, repeats=REPEATS)))
-
-    lines += ["2 Results", "=" * 9, ""]
-    if failed:
-        lines.append(paragraph(f"Of {len(rows)} sizes, {len(rows) - failed} pass and {failed} fail. Of the "
-                               f"failing sizes, {listed} fail only on listed misses."))
-    else:
-        lines.append(paragraph(f"All {len(rows)} sizes pass."))
-    lines.append(paragraph("The extracted figures are listed below as kit / genstack."))
+def mos_tables(rows, misses):
+    lines = [paragraph("The extracted figures are listed below as kit / genstack.")]
     header = ["kind", "W (µm)", "L (µm)", "fingers", "total W (µm)", "extracted L (µm)", "AS (µm²)",
               "AD (µm²)", "PS (µm)", "PD (µm)"]
     body = [size_columns(row.size) + [pair(figure, row.figures[figure]) if figure in row.figures else "-"
@@ -696,15 +958,63 @@ def report(rows, misses, problems, facts):
                            "height."))
     header = ["kind", "W (µm)", "L (µm)", "fingers", "kit box (µm)", "kit area (µm²)", "genstack box (µm)",
               "genstack area (µm²)", "kit draw (ms)", "genstack draw (ms)", "verdict"]
-    body = []
-    for row in rows:
-        ours = row.ours
-        body.append(size_columns(row.size) + [
-            box_text(row.kit.box), f"{area(row.kit.box):.3f}",
+    lines.append(table(header, [size_columns(row.size) + footprint_columns(row, misses) for row in rows]))
+    return lines
+
+
+def resistor_tables(rows, misses):
+    lines = [paragraph("The extracted figures are listed below as kit / genstack. W, L, bends and space "
+                       "are the sizes that both sides were asked for.")]
+    header = ["W (µm)", "L (µm)", "bends", "space (µm)", "w (µm)", "l (µm)", "ps (µm)", "b", "R (kΩ)"]
+    body = [size_columns(row.size) + [pair(figure, row.figures[figure], RES_SCALES) if figure in row.figures
+                                      else "-" for figure in RES_FIGURES] for row in rows]
+    lines.append(table(header, body))
+
+    lines.append(paragraph("The footprints and draw times of the resistors are listed below. Each box is given "
+                           "as width x height."))
+    header = ["W (µm)", "L (µm)", "bends", "space (µm)", "kit box (µm)", "kit area (µm²)", "genstack box (µm)",
+              "genstack area (µm²)", "kit draw (ms)", "genstack draw (ms)", "verdict"]
+    lines.append(table(header, [size_columns(row.size) + footprint_columns(row, misses) for row in rows]))
+    return lines
+
+
+def footprint_columns(row, misses):
+    ours = row.ours
+    return [box_text(row.kit.box), f"{area(row.kit.box):.3f}",
             box_text(ours.box) if ours.box else "-", f"{area(ours.box):.3f}" if ours.box else "-",
             f"{row.kit.seconds * 1000:.2f}", f"{ours.seconds * 1000:.2f}" if ours.seconds is not None else "-",
-            verdict(row, misses)])
-    lines.append(table(header, body))
+            verdict(row, misses)]
+
+
+def report(rows, misses, problems, facts):
+    failed = sum(bool(row.failures) for row in rows)
+    listed = sum(bool(row.failures) and not any((row.size.key, figure) not in misses for figure in row.failures)
+                 for row in rows)
+    mos_rows = [row for row in rows if row.size.kind != RESISTOR]
+    resistor_rows = [row for row in rows if row.size.kind == RESISTOR]
+    rule = "   " + "-" * 76
+    lines = ["..", rule, "   peers.rst    genstack devices against the kit's SG13_dev PCells", rule, "",
+             "=" * 15, "Peer Comparison", "=" * 15, ""]
+    lines.append(paragraph(f"This file is generated by ``{facts['command']}`` (``make peers``). It was made on "
+                           f"{facts['date']} with KLayout {facts['klayout']}, from commit {facts['commit']}."))
+
+    lines += ["1 Method", "=" * 8, "", "1.1 hv MOS", "-" * 10, ""]
+    for text in METHOD:
+        lines.append(paragraph(text.format(implicit=IMPLICIT, repeats=REPEATS)))
+    lines += ["1.2 rppd", "-" * 8, ""]
+    for text in RES_METHOD:
+        lines.append(paragraph(text.format(corner=RES_CORNER, temp=RES_TEMP, volts=RES_VOLTS)))
+
+    lines += ["2 Results", "=" * 9, ""]
+    if failed:
+        lines.append(paragraph(f"Of {len(rows)} sizes, {len(rows) - failed} pass and {failed} fail. Of the "
+                               f"failing sizes, {listed} fail only on listed misses."))
+    else:
+        lines.append(paragraph(f"All {len(rows)} sizes pass."))
+    if mos_rows:
+        lines += ["2.1 hv MOS", "-" * 10, ""] + mos_tables(mos_rows, misses)
+    if resistor_rows:
+        lines += ["2.2 rppd", "-" * 8, ""] + resistor_tables(resistor_rows, misses)
 
     lines += ["3 Misses", "=" * 8, ""]
     failing = [(row, figure, reason) for row in rows for figure, reason in row.failures.items()]
@@ -740,7 +1050,7 @@ def select(text):
 
 
 def run(sizes, run_dir, misses_path):
-    require_tools()
+    require_tools(resistors=any(size.kind == RESISTOR for size in sizes))
     pdk = kit_root()
     if not KIT_SCRIPT.is_file():
         raise PeerError(f"{KIT_SCRIPT} is missing")
@@ -782,6 +1092,10 @@ def run(sizes, run_dir, misses_path):
         for _, _, (process, _, _) in runs:
             stop(process)
 
+    # resistance from the kit's model
+    for side, devices_of_side in extracted.items():
+        measure_resistances(devices_of_side, side, run_dir, pdk)
+
     # compare
     for row in rows:
         row.kit.extracted = extracted["kit"][row.size.key]
@@ -795,7 +1109,7 @@ def run(sizes, run_dir, misses_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m genstack.peers",
-                                     description="Compare genstack's hv devices with the kit's SG13_dev PCells.")
+                                     description="Compare genstack's devices with the kit's SG13_dev PCells.")
     parser.add_argument("--out", required=True, help="reStructuredText report to write")
     parser.add_argument("--run-dir", default="build/peers", help="folder for the drawn and extracted files")
     parser.add_argument("--sizes", help="comma-separated size keys to run instead of the whole table")

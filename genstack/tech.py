@@ -32,11 +32,14 @@ METAL3_PIN  = (30, 2)
 METAL3_TEXT = (30, 25)
 PSD         = (14, 0)
 VIA1        = (19, 0)
+SALBLOCK    = (28, 0)
 NWELL       = (31, 0)
 NBULAY      = (32, 0)
 THICKGATEOX = (44, 0)
 PWELL_BLOCK = (46, 21)
 TEXT        = (63, 0)
+EXTBLOCK    = (111, 0)
+POLYRES     = (128, 0)
 BOUNDARY    = (189, 0)
 
 LAYER_NAMES = {
@@ -46,7 +49,7 @@ LAYER_NAMES = {
     VIA2: "Via2", METAL3: "Metal3", METAL3_PIN: "Metal3.pin", METAL3_TEXT: "Metal3.text",
     PSD: "pSD", VIA1: "Via1", NWELL: "NWell", NBULAY: "nBuLay",
     THICKGATEOX: "ThickGateOx", PWELL_BLOCK: "PWell.block", TEXT: "TEXT",
-    BOUNDARY: "prBoundary",
+    SALBLOCK: "SalBlock", EXTBLOCK: "EXTBlock", POLYRES: "PolyRes", BOUNDARY: "prBoundary",
 }
 
 # ============================================================================
@@ -99,6 +102,18 @@ PSD_D  = 180
 PSD_I1 = 400
 PSD_J1 = 400
 
+# EXTBlock
+EXTB_A = 310
+EXTB_B = 310
+EXTB_C = 310
+
+# SalBlock
+SAL_A  = 420
+SAL_B  = 420
+SAL_C  = 200
+SAL_D  = 200
+SAL_E  = 200
+
 # Cont
 CNT_A  = 160
 CNT_B  = 180
@@ -106,6 +121,11 @@ CNT_C  = 70
 CNT_D  = 70
 CNT_E  = 140
 CNT_F  = 110
+
+# ContBar
+CNTB_A  = 160         # exact: the bar width is also a maximum
+CNTB_A1 = 340
+CNTB_D  = 70
 
 # Metal1
 M1_A   = 160
@@ -137,6 +157,13 @@ MN_C1  = 50
 MN_D   = 144000       # nm2, least area
 MN_E   = 240
 MN_F   = 600
+
+# Rppd
+RPPD_A = 500
+RPPD_B = 180
+RPPD_C = 200          # exact: the SalBlock edge to Cont space is also a maximum
+RPPD_D = 180
+RPPD_E = 500
 
 # Latch-up
 LU_B   = 20000
@@ -193,6 +220,18 @@ SG13_LV_PMOS = {
     "min_length":  130,      # pmos_minL
     "max_length":  10000,    # pmos_maxL
     "max_fingers": 100,      # pmos_maxNG
+}
+
+# The kit's rppd PyCell takes l as the length of one stripe and b as the
+# number of bends between stripes.
+SG13_RPPD = {
+    "min_width":   500,        # rppd_minW
+    "max_width":   1000000,    # rppd_maxW
+    "min_length":  500,        # rppd_minL
+    "max_length":  1000000,    # rppd_maxL
+    "min_space":   180,        # rppd_minPS
+    "max_space":   9990,       # rppd_maxPS
+    "max_bends":   100,        # rppd_maxB
 }
 
 MOS_SIZES = {

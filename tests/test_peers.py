@@ -63,7 +63,7 @@ def command(tmp_path, *arguments, environment=None):
 
 def test_size_table_holds_every_size_once():
     keys = [size.key for size in peers.size_table()]
-    assert len(keys) == len(set(keys)) == 2 * 4 * 4 * 3 + 2
+    assert len(keys) == len(set(keys)) == 2 * 4 * 4 * 3 + 2 + 3 * 3 + 3
     assert "nmos_w10000_l600_f20" in keys and "pmos_w10000_l500_f40" in keys
     assert "nmos_w300_l450_f1" in keys and "pmos_w300_l400_f1" in keys
 

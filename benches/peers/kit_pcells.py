@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# kit_pcells.py    SG13_dev nmosHV and pmosHV drawn and timed
+# kit_pcells.py    SG13_dev nmosHV, pmosHV and rppd drawn and timed
 # ----------------------------------------------------------------------------
 
 # Run as: klayout -zz -r kit_pcells.py -rd sizes=SIZES.json -rd gds=OUT.gds
@@ -15,6 +15,14 @@ import pya
 LIBRARY    = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 REPEATS    = 3
+NAMING     = ("name", "cell")
+
+# One size of each PCell outside the size table
+WARM_UP = {
+    "nmosHV": {"w": "0.35u", "l": "0.55u", "ng": "1"},
+    "pmosHV": {"w": "0.35u", "l": "0.55u", "ng": "1"},
+    "rppd":   {"w": "0.55u", "l": "0.55u", "b": "0", "ps": "0.18u"},
+}
 
 
 def fail(message):
@@ -33,7 +41,7 @@ def draw(spec):
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = TECHNOLOGY
-    parameters = {"w": spec["w"], "l": spec["l"], "ng": spec["ng"]}
+    parameters = {key: value for key, value in spec.items() if key not in NAMING}
     start = time.perf_counter()
     cell = layout.create_cell(spec["cell"], LIBRARY, parameters)
     elapsed = time.perf_counter() - start
@@ -60,8 +68,12 @@ except (OSError, ValueError) as error:
 if not isinstance(specs, list) or not specs:
     fail("the size list is empty")
 for spec in specs:
-    if not isinstance(spec, dict) or not all(isinstance(spec.get(key), str) for key in ("name", "cell", "w", "l", "ng")):
-        fail(f"size entry {spec!r} needs name, cell, w, l and ng as strings")
+    if not isinstance(spec, dict) or not all(isinstance(spec.get(key), str) for key in NAMING + ("w", "l")):
+        fail(f"size entry {spec!r} needs name, cell, w and l as strings")
+    if not all(isinstance(value, str) for value in spec.values()):
+        fail(f"size entry {spec!r} has a parameter that is not a string")
+    if spec["cell"] not in WARM_UP:
+        fail(f"size entry {spec['name']} names the PCell {spec['cell']}, which this script does not draw")
 
 if pya.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
     fail(f"library {LIBRARY} is not registered for {TECHNOLOGY}; KLAYOUT_PATH must name the kit's klayout folder")
@@ -74,7 +86,7 @@ if pya.Library.library_by_name(LIBRARY, TECHNOLOGY) is None:
 # table is drawn once untimed. The library reuses a variant while any layout
 # still holds it, so every layout is destroyed before the next draw.
 for cell_name in sorted({spec["cell"] for spec in specs}):
-    draw({"cell": cell_name, "w": "0.35u", "l": "0.55u", "ng": "1"})[0]._destroy()
+    draw({"name": "warm_up", "cell": cell_name, **WARM_UP[cell_name]})[0]._destroy()
 
 output = pya.Layout()
 output.dbu = 0.001
