@@ -70,7 +70,7 @@ descriptions place devices and cells in rows and name the nets that join them
 | `check`   | the isolated-well check and the guard-ring closure check            |
 | `wells`   | the isolated-well check, and the well junctions into `build/wells/` |
 | `kitlvs`  | the PDK's KLayout LVS (`run_lvs.py`) of every cell into `build/kitlvs/` |
-| `peers`   | peer comparison with the kit's nmosHV and pmosHV into `doc/peers.rst` |
+| `peers`   | peer comparison with the kit's nmosHV, pmosHV and rppd into `doc/peers.rst` |
 | `sim`     | the leg's netlist with the junctions of its wells into `build/sim/` |
 | `extract` | `signoff extract` of every cell into `build/extracted/`             |
 | `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
@@ -92,5 +92,5 @@ The documents in `doc/` are listed below.
 | `design_review.rst`  | every review finding with its fix, coverage and state       |
 | `wells.rst`          | the isolated-well check and the well junction netlists      |
 | `kitlvs.rst`         | the kit's KLayout LVS, its pass line and the pins it compares |
-| `peers.rst`          | genstack's hv devices against the kit's PCells (generated)  |
+| `peers.rst`          | genstack's devices against the kit's PCells (generated)     |
 | `stress.rst`         | the device-stress measurement of a bench run                |
