@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg
+CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder
 CONFIG  := signoff/stimdrv.toml
 
 .PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells legcpu review test clean
@@ -62,7 +62,7 @@ FLAT := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
 wells: gds
 	$(PYTHON) -m genstack.checks wells build/gds $(FLAT) --substrate guard_nmos \
 	    --netlists build/netlist --spice build/wells
-	$(PYTHON) -m genstack.checks wells build/gds adapt leg
+	$(PYTHON) -m genstack.checks wells build/gds adapt leg ladder
 
 kitlvs: gds
 	$(PYTHON) -m genstack.checks kitlvs --gds build/gds --netlists build/netlist \

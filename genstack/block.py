@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import netlist, stack, tech, views
+from . import analog, netlist, stack, tech, views
 from .devices import mos
 from .route import (METALS, SIDES, Art, Port, RouteError, capacity_ma, cuts_for, pad, pin, via_array,
                     via_stack, width_for)
@@ -96,6 +96,9 @@ def draw(block, netlist_path, library=None):
             library = Library(BLOCKS, Path(netlist_path).parent)
         return compose(block, netlist_path, library)
     subcircuit = netlist.read_subckt(netlist_path, block.cell)
+    if subcircuit.resistors:
+        names = ", ".join(resistor.name for resistor in subcircuit.resistors)
+        raise BlockError(f"{netlist_path}: {block.cell} is a stack, which draws no rppd ({names})")
     art = stack.draw(instances(block, subcircuit, netlist_path), block.plan, block.substrate, block.well, block.guards)
     unlabelled = [port for port in subcircuit.ports if port not in art.ports]
     if unlabelled:
@@ -125,7 +128,8 @@ OPPOSITE = {"N": "S", "S": "N", "E": "W", "W": "E"}
 class Net:
     """A net of a composed block.
 
-    ports names what it joins as INSTANCE.PORT (d, g and s for a device).
+    ports names what it joins as INSTANCE.PORT (d, g and s for a MOS, p and m for
+    an rppd).
     peak_ma is the largest current any of its straps carries; the strap width
     follows from it unless width (nm) is given. pin is the block edge where the
     net is a port of the block, and pin_x (um from the block's left) places an
@@ -225,7 +229,7 @@ def items_of(block, subcircuit, source):
                 raise BlockError(f"{block.cell}: {item.name} is placed twice")
             seen[item.name] = item
             items.append(item)
-    members = {one.name: one for one in subcircuit.instances} | {one.name: one for one in subcircuit.calls}
+    members = {one.name: one for one in subcircuit.instances + subcircuit.resistors + subcircuit.calls}
     for item in items:
         if item.name not in members:
             raise BlockError(f"{block.cell}: {item.name} is placed but {source} has no instance {item.name}")
@@ -237,6 +241,8 @@ def items_of(block, subcircuit, source):
 
 def device_art(block, item, instance):
     """A device of the block's own schematic, drawn in its well."""
+    if isinstance(instance, netlist.Resistor):
+        return resistor_art(block, item, instance)
     kind = stack.WELL_OF.get(instance.model)
     if kind is None:
         raise BlockError(f"{block.cell}: {item.name} is a {instance.model}, not an hv MOS")
@@ -251,6 +257,35 @@ def device_art(block, item, instance):
     ports = {"s": Port(tech.METAL2, placed.source, "W"), "d": Port(tech.METAL2, placed.drain, "E"),
              "g": Port(tech.METAL2, placed.gate, "N")}
     nets = {"s": instance.s, "d": instance.d, "g": instance.g}
+    return placed, ports, nets
+
+
+def resistor_art(block, item, instance):
+    """An rppd of the block's own schematic in its NWell, tied to its upper end.
+
+    The body must sit on one end, and the supply plan must give that end as
+    the well's highest voltage and put the other end no higher.
+    """
+    if instance.m != 1:
+        raise BlockError(f"{block.cell}: {item.name} has m={instance.m}, and each rppd must be its own instance")
+    if instance.body not in (instance.plus, instance.minus):
+        raise BlockError(f"{block.cell}: {item.name} has its body on {instance.body}, on neither of its ends "
+                         f"{instance.plus} and {instance.minus}")
+    upper = instance.body
+    lower = instance.minus if upper == instance.plus else instance.plus
+    if upper not in block.plan:
+        raise BlockError(f"{block.cell}: the supply plan gives no highest voltage for {upper}, the well net of {item.name}")
+    if lower in block.plan and block.plan[lower] > block.plan[upper]:
+        raise BlockError(f"{block.cell}: {item.name} has its body on {upper} ({block.plan[upper]:g} V), below its "
+                         f"other end {lower} ({block.plan[lower]:g} V) in the supply plan")
+    try:
+        drawn = analog.rppd_of(instance)
+    except ValueError as error:
+        raise BlockError(f"{block.cell}: {item.name}: {error}") from None
+    placed = analog.place_resistor(item.name, drawn, instance.plus, instance.minus, upper,
+                                   block.plan[upper] > HIGH_WELL)
+    ports = {"p": Port(tech.METAL2, placed.plus, "W"), "m": Port(tech.METAL2, placed.minus, "E")}
+    nets = {"p": instance.plus, "m": instance.minus}
     return placed, ports, nets
 
 

@@ -2,12 +2,13 @@
 # netlist.py    Reader of xschem batch SPICE netlists
 # ----------------------------------------------------------------------------
 
-"""Ports and MOS instances of one subcircuit in an xschem SPICE netlist.
+"""Ports, MOS instances and rppd resistors of one subcircuit in an xschem SPICE netlist.
 
 Only the requested subcircuit is read in full. Every line of it must be a MOS
-instance of a kit model inside the kit's size ranges, and W and L are returned
-in micrometres. Lines of other subcircuits are checked for structure only, so a
-hierarchical netlist can be read one cell at a time.
+instance or an rppd of the kit inside the kit's size ranges, or a call of
+another subcircuit of the file, and lengths are returned in micrometres. Lines
+of other subcircuits are checked for structure only, so a hierarchical netlist
+can be read one cell at a time.
 """
 
 import codecs
@@ -16,9 +17,10 @@ from dataclasses import dataclass
 from decimal import MAX_EMAX, MIN_EMIN, Decimal, localcontext
 from pathlib import Path
 
-from genstack.tech import MOS_SIZES
+from genstack.tech import MOS_SIZES, SG13_RPPD
 
 KIT_MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+KIT_RESISTOR_MODELS = ("rppd",)
 
 SCALE = {
     "":    Decimal(1),
@@ -34,6 +36,8 @@ SCALE = {
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
 IGNORED_COMMANDS = (".include", ".inc", ".lib")
 MOS_PARAMETERS = ("w", "l", "ng", "m")
+RESISTOR_PARAMETERS = ("w", "l", "b", "ps", "m")
+DEFAULT_SPACE = Decimal("0.18e-6")     # m, ps of the kit's rppd model when the line gives none
 SUBCKT_PARAMS = re.compile(r"(?<![\w.])params\s*:", re.IGNORECASE)
 
 # UTF-32 LE comes before UTF-16 LE, whose mark it starts with
@@ -78,6 +82,27 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    """An rppd: w, l and ps in um as the line gives them, l being what the kit's LVS reads."""
+
+    name: str
+    model: str
+    w: float
+    l: float
+    bends: int
+    space: float
+    m: int
+    plus: str
+    minus: str
+    body: str
+    line: int
+
+    @property
+    def nets(self):
+        return (self.plus, self.minus, self.body)
+
+
+@dataclass(frozen=True)
 class Call:
     """An instance of another subcircuit of the same file: a placed cell."""
 
@@ -95,6 +120,7 @@ class Subcircuit:
     path: str
     line: int
     calls: tuple = ()
+    resistors: tuple = ()
 
     def instance(self, name):
         for instance in self.instances:
@@ -179,6 +205,8 @@ def parse_instance(path, number, tokens):
     if len(positional) < 2:
         raise NetlistError(path, number, f"cannot parse '{' '.join(tokens)}'")
     name, *nets, model = positional
+    if model.lower() in KIT_RESISTOR_MODELS:
+        return parse_resistor(path, number, name, nets, model.lower(), named)
     if model.lower() not in KIT_MOS_MODELS:
         raise NetlistError(path, number, f"unsupported instance '{name}' (model '{model}')")
     if name[0].lower() not in "xm":
@@ -232,6 +260,64 @@ def parse_instance(path, number, tokens):
         d=d, g=g, s=s, b=b,
         line=number,
     )
+
+
+def parse_resistor(path, number, name, nets, model, named):
+    if name[0].lower() != "x":
+        raise NetlistError(path, number, f"'{name}' is not a subcircuit instance, as the kit's {model} needs")
+    if len(nets) != 3:
+        raise NetlistError(path, number, f"{name} has {len(nets)} nets, an {model} needs 3 (plus minus body)")
+    name = name[1:]
+    if not name:
+        raise NetlistError(path, number, "instance without a name")
+
+    values = {}
+    for token in named:
+        key, _, text = token.partition("=")
+        key = key.lower()
+        if key not in RESISTOR_PARAMETERS:
+            raise NetlistError(path, number, f"unknown parameter '{key}' on {name}")
+        if key in values:
+            raise NetlistError(path, number, f"parameter '{key}' given twice on {name}")
+        try:
+            values[key] = parse_number(text)
+        except ValueError as error:
+            raise NetlistError(path, number, f"{error} for {key} of {name}") from None
+
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(path, number, f"{name} has no {key}")
+    counts = {}
+    for key, least in (("b", 0), ("m", 1)):
+        value = values.get(key, Decimal(least))
+        if value != value.to_integral_value() or value < least:
+            raise NetlistError(path, number, f"{key} of {name} must be a whole number of {least} or more")
+        counts[key] = int(value)
+    space = values.get("ps", DEFAULT_SPACE)
+    check_resistor(path, number, name, model, values["w"], values["l"], space, counts["b"])
+
+    plus, minus, body = nets
+    width, length, space = (float(value * 1000000) for value in (values["w"], values["l"], space))
+    return Resistor(name=name, model=model, w=width, l=length, bends=counts["b"], space=space, m=counts["m"],
+                    plus=plus, minus=minus, body=body, line=number)
+
+
+def check_resistor(path, number, name, model, width, length, space, bends):
+    """Hold w, l, ps and b to the ranges of the kit's rppd (lengths in metres)."""
+    nanometre = Decimal("1e-9")
+    micrometre = Decimal("1e-6")
+    for key, value, low, high in (("w", width, "min_width", "max_width"),
+                                  ("l", length, "min_length", "max_length"),
+                                  ("ps", space, "min_space", "max_space")):
+        low, high = SG13_RPPD[low] * nanometre, SG13_RPPD[high] * nanometre
+        if not low <= value <= high:
+            raise NetlistError(
+                path, number,
+                f"{key} of {name} is {show(value, micrometre)} um, out of range "
+                f"{show(low, micrometre)} to {show(high, micrometre)} um for {model}",
+            )
+    if bends > SG13_RPPD["max_bends"]:
+        raise NetlistError(path, number, f"b of {name} is {bends}, out of range 0 to {SG13_RPPD['max_bends']} for {model}")
 
 
 def check_size(path, number, name, model, width, length, fingers):
@@ -323,7 +409,7 @@ def read_subckt(path, cell):
                 raise NetlistError(path, number, f"parameters on .subckt {name} are not supported")
             if len(set(port.lower() for port in ports)) != len(ports):
                 raise NetlistError(path, number, f"repeated port on .subckt {name}")
-            current = {"name": name, "ports": ports, "line": number, "instances": []}
+            current = {"name": name, "ports": ports, "line": number, "instances": [], "resistors": []}
             if name.lower() == cell.lower() and found is not None:
                 raise NetlistError(path, number, f".subckt {name} defined twice")
             continue
@@ -347,14 +433,16 @@ def read_subckt(path, cell):
             raise NetlistError(path, number, f"cannot parse '{line}'")
         if current["name"].lower() == cell.lower():
             positional = [token for token in tokens if "=" not in token]
-            if len(positional) == len(tokens) and tokens[0][0].lower() == "x" and tokens[-1].lower() not in KIT_MOS_MODELS:
+            kit_models = KIT_MOS_MODELS + KIT_RESISTOR_MODELS
+            if len(positional) == len(tokens) and tokens[0][0].lower() == "x" and tokens[-1].lower() not in kit_models:
                 instance = Call(name=tokens[0][1:], cell=tokens[-1], nets=tuple(tokens[1:-1]), line=number)
             else:
                 instance = parse_instance(path, number, tokens)
-            every = current["instances"] + current.setdefault("calls", [])
+            every = current["instances"] + current["resistors"] + current.setdefault("calls", [])
             if any(other.name.lower() == instance.name.lower() for other in every):
                 raise NetlistError(path, number, f"instance {instance.name} appears twice")
-            current["calls" if isinstance(instance, Call) else "instances"].append(instance)
+            kind = "calls" if isinstance(instance, Call) else "resistors" if isinstance(instance, Resistor) else "instances"
+            current[kind].append(instance)
 
     if current is not None:
         raise NetlistError(path, current["line"], f".subckt {current['name']} has no .ends")
@@ -374,4 +462,5 @@ def read_subckt(path, cell):
         path=str(path),
         line=found["line"],
         calls=tuple(found.get("calls", [])),
+        resistors=tuple(found["resistors"]),
     )

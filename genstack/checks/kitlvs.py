@@ -62,12 +62,12 @@ def finger_width(instance, path):
 
 
 def kit_lines(source, cell, written):
-    """The subcircuit of `cell` with one M line per finger, after those of the cells it places."""
+    """The subcircuit of `cell` with one M line per finger and one R line per rppd, after those of the cells it places."""
     try:
         subckt = read_subckt(source, cell)
     except NetlistError as error:
         raise InputError(str(error)) from None
-    if not subckt.instances and not subckt.calls:
+    if not subckt.instances and not subckt.calls and not subckt.resistors:
         raise InputError(f"{source}: .subckt {cell} has no device for the kit's LVS to compare")
     lines = []
     for call in subckt.calls:
@@ -82,6 +82,12 @@ def kit_lines(source, cell, written):
         nets = " ".join(instance.nets)
         for index in range(1, instance.fingers * instance.m + 1):
             lines.append(f"M{instance.name}_{index} {nets} {instance.model} w={width} l={length}u")
+    for resistor in subckt.resistors:
+        sizes = (f"w={decimal_text(resistor.w)}u l={decimal_text(resistor.l)}u "
+                 f"ps={decimal_text(resistor.space)}u b={resistor.bends}")
+        lines.append(f"* {resistor.name} {sizes} m={resistor.m}")
+        for index in range(1, resistor.m + 1):
+            lines.append(f"R{resistor.name}_{index} {' '.join(resistor.nets)} {resistor.model} {sizes}")
     for call in subckt.calls:
         lines.append(f"X{call.name} {' '.join(call.nets)} {call.cell}")
     lines.append(f".ends {subckt.name}")

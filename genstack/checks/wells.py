@@ -13,18 +13,22 @@ from genstack import netlist, tech
 from genstack.checks.drawing import InputError, Nets, load, region
 
 READ_LAYERS = (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.PSD, tech.NWELL, tech.NBULAY,
-               tech.PWELL_BLOCK, tech.THICKGATEOX)
+               tech.PWELL_BLOCK, tech.THICKGATEOX, tech.POLYRES)
 UNNAMED     = "?"
 
 
 @dataclasses.dataclass
 class Device:
-    kind: str            # nmos or pmos
+    kind: str            # nmos, pmos or rppd
     box: db.Box
     gate: str
+    ends: tuple = ()     # nets of an rppd's heads
+    end_ids: tuple = dataclasses.field(default=(), repr=False)   # their extracted nets, named or not
 
     def __str__(self):
         centre = self.box.center()
+        if self.kind == "rppd":
+            return f"rppd at ({centre.x / 1000:.2f}, {centre.y / 1000:.2f}) um, ends {' and '.join(self.ends)}"
         return f"{self.kind} at ({centre.x / 1000:.2f}, {centre.y / 1000:.2f}) um, gate {self.gate}"
 
 
@@ -120,6 +124,22 @@ def read(gds_path, cell_name):
                 gate = nets.on_metal1(centre_of(contact)) or UNNAMED
                 break
         devices.append(Device(kind, polygon.bbox(), gate))
+
+    # resistors: a PolyRes body and the nets of the poly heads it touches
+    for polygon in layers[tech.POLYRES].each():
+        ends, end_ids = [], []
+        for head in layers[tech.GATPOLY].interacting(db.Region(polygon)).each():
+            net = net_id = None
+            for contact in (layers[tech.CONT] & db.Region(head)).each():
+                if inside(contact, layers[tech.METAL1]):
+                    net = nets.on_metal1(centre_of(contact))
+                    net_id = nets.identity(centre_of(contact))
+                    break
+            ends.append(net or UNNAMED)
+            end_ids.append(net_id)
+        if len(ends) != 2:
+            problems.append(f"rppd at {where(polygon.bbox())} has {len(ends)} heads, not 2")
+        devices.append(Device("rppd", polygon.bbox(), UNNAMED, tuple(ends), tuple(end_ids)))
     if not devices:
         problems.append("no device in the drawing")
 
@@ -167,7 +187,7 @@ def read(gds_path, cell_name):
     # devices into wells
     for device in devices:
         home = None
-        if device.kind == "pmos":
+        if device.kind in ("pmos", "rppd"):
             home = next((well for well in wells if well.kind == "nwell" and inside(device.box, well.body)), None)
             if home is None:
                 problems.append(f"{device} lies outside every NWell")
@@ -245,6 +265,11 @@ def well_problems(well, substrate_devices):
         problems += tie_problems("n-tap tie on its NWell ring", well.ring_ties)
     else:
         problems += tie_problems("n-tap tie", well.ties)
+        # an rppd's well is tied to one of its ends, named or not
+        tied = {tie.net_id for tie in well.ties if tie.net_id is not None}
+        for device in well.devices:
+            if device.kind == "rppd" and tied and not (tied & (set(device.end_ids) - {None})):
+                problems.append(f"its tie is on {well.net or UNNAMED}, on neither end of the {device}")
     return problems
 
 
