@@ -154,3 +154,42 @@ name a net only by the leg's own labels, because a placed cell's labels give
 its own names (``p12`` of ``stack_p4`` is P12 of the leg). A ring on a net that
 the leg does not label, such as adapt's R12, is held to its list by the
 extracted net it lies on.
+
+6 ladder
+========
+
+``ladder`` holds the four equal segments of the tap generator's ladder. Each
+segment is two rppd in series (w 0.5 µm, 22 stripes of 48 µm joined by poly
+bends, ps 0.4 µm), segment k from Ak at its lower end to Bk at its upper end,
+so the tap generator decides what joins the segments. The eight resistors sit
+in one row, mirrored so that their exits face the channel above, each over its
+own NWell that its n-tap ring ties to the resistor's upper end. The wells of
+segment 4 get PWell:block rings. The pins A1 to B4 leave their tracks to the
+north, and GND is the substrate ring.
+
+An rppd of a schematic is drawn in its well only when its body node is one of
+its ends and the supply plan puts that end highest, and the build names the
+block and the instance otherwise. The kit's KLayout LVS reads a bent rppd's l
+as the stripe plus w, so the schematic gives l = 48.5 µm.
+
+The ladder current at 12 V, with the segments in series, is compared below
+with a calculation from the kit's model card: rsh times the effective length
+over the effective width (1086.9 µm over 0.512 µm, 2122.8 squares), 70 Ω at
+each head, and the model's temperature coefficients. The simulation is one
+operating point of the schematic at each corner (2026-12-20).
+
+=========  ==========  ==========  ===============  ================  ===========
+corner     rsh         R each      ladder           current, by hand  ngspice
+=========  ==========  ==========  ===============  ================  ===========
+tt         260 Ω/sq    553.0 kΩ    4.424 MΩ         2.712 µA          2.712 µA
+ss_cold    286 Ω/sq    603.0 kΩ    4.824 MΩ         2.488 µA          2.488 µA
+ff_hot     234 Ω/sq    502.4 kΩ    4.019 MΩ         2.985 µA          2.985 µA
+=========  ==========  ==========  ===============  ================  ===========
+
+Every corner stays within the 3 µA of the ladder, ff_hot by 0.5 %. The cell
+is 214.3 µm by 61.5 µm, 13176 µm² (``signoff run``, 2026-12-20), against the
+5000 µm² that the design document plans for the ladder. The resistor bodies
+alone take about 7800 µm², and each well with its tie ring and the space
+between wells adds the rest. The cell passes the kit's DRC deck, the LVS and
+extraction of ``signoff``, the kit's KLayout LVS, the isolated-well check and
+the guard-ring check.

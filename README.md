@@ -46,7 +46,7 @@ needs.
 
 ## 3 Cells
 
-The table lists the cells built so far. `adapt` and `leg` are composed blocks: their
+The table lists the cells built so far. `adapt`, `leg` and `ladder` are composed blocks: their
 descriptions place devices and cells in rows and name the nets that join them
 (`doc/blocks.rst`).
 
@@ -59,6 +59,7 @@ descriptions place devices and cells in rows and name the nets that join them
 | `stack_p4`   | four hv PMOS in series, P1 at VCC to P4 at the electrode           |
 | `adapt`      | middle gates of one leg from its electrode and the taps            |
 | `leg`        | one H-bridge leg: `stack_p4`, `stack_n4` and `adapt` placed and routed |
+| `ladder`     | four equal rppd segments, each half over its own NWell tied to its upper end |
 
 ## 4 Make Targets
 
