@@ -19,7 +19,7 @@ one line per cell and exits non-zero unless every cell passes.
 .. code-block:: sh
 
    python3 -m genstack.checks kitlvs --gds build/gds --netlists build/netlist \
-       --run-dir build/kitlvs nmos_tub pmos_well guard_nmos stack_n4 stack_p4
+       --run-dir build/kitlvs nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder
 
 Each cell gets its own run folder (``build/kitlvs/CELL``), which is emptied
 before the run. Two cells are run at a time.
@@ -40,6 +40,11 @@ of its own, with W divided by ``ng`` and L and the model as given, and ``m``
 repeats the fingers. The schematic values of each instance are kept in a
 comment line above its fingers. An instance whose W does not split into
 fingers of whole nanometres is refused.
+
+A block that places other cells (``leg``) is written with the subcircuit of
+each placed cell first, in the same form, and an X line for each placement.
+An rppd is written as an R line between its ends with its w, l, ps and b,
+which the kit's reader compares exactly; its body is the NWell under it.
 
 1.2 Options
 -----------
@@ -118,6 +123,9 @@ cell            compared by the kit's LVS           not compared    covered inst
 ``guard_nmos``  D G S GND                           VDDH            ``signoff`` lvs, guard-ring check
 ``stack_n4``    SNK G1 to G4 n12 n23 n34 EL         GND             ``signoff`` lvs, guard-ring check
 ``stack_p4``    VCC G1 to G4 p12 p23 p34 EL         GND             ``signoff`` lvs, guard-ring check
+``adapt``       every port                          (none)
+``leg``         every port                          (none)
+``ladder``      A1 to B4                            GND             ``signoff`` lvs, guard-ring check
 ==============  ==================================  ==============  =====================================
 
 Every pin that is not compared sits on a ring without a device. GND is the

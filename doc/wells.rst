@@ -68,6 +68,14 @@ The substrate of every cell is tied to GND. The device names in the table are
 the schematic's, matched by gate net. The check itself names a device by its
 position and gate net.
 
+The check reads a block that places other cells flat, and it names a net only
+by the block's own labels, because a placed cell's labels give its own names.
+An rppd (PolyRes) counts as a device that must sit alone in an NWell whose tie
+is on one of its ends. ``make wells`` judges ``adapt``, ``leg`` and ``ladder``
+as well, and every one passes. It writes junction fragments only for the five
+cells of the table, because a fragment takes the cell's port list, and the
+replica nodes of ``adapt`` are no ports.
+
 2 Well Junctions
 ================
 
