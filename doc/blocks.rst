@@ -179,7 +179,7 @@ each head, and the model's temperature coefficients. The simulation is one
 operating point of the schematic at each corner (2026-12-20).
 
 =========  ==========  ==========  ===============  ================  ===========
-corner     rsh         R each      ladder           current, by hand  ngspice
+corner     rsh         R each      ladder           calculated        ngspice
 =========  ==========  ==========  ===============  ================  ===========
 tt         260 Ω/sq    553.0 kΩ    4.424 MΩ         2.712 µA          2.712 µA
 ss_cold    286 Ω/sq    603.0 kΩ    4.824 MΩ         2.488 µA          2.488 µA

@@ -197,6 +197,23 @@ def split_tokens(text):
 # Instances
 # ============================================================================
 
+def parameters(path, number, name, named, known):
+    """The KEY=VALUE words of an instance line as numbers, each known and given once."""
+    values = {}
+    for token in named:
+        key, _, text = token.partition("=")
+        key = key.lower()
+        if key not in known:
+            raise NetlistError(path, number, f"unknown parameter '{key}' on {name}")
+        if key in values:
+            raise NetlistError(path, number, f"parameter '{key}' given twice on {name}")
+        try:
+            values[key] = parse_number(text)
+        except ValueError as error:
+            raise NetlistError(path, number, f"{error} for {key} of {name}") from None
+    return values
+
+
 def parse_instance(path, number, tokens):
     positional = [token for token in tokens if "=" not in token]
     named = [token for token in tokens if "=" in token]
@@ -221,18 +238,7 @@ def parse_instance(path, number, tokens):
         if not name:
             raise NetlistError(path, number, "instance without a name")
 
-    values = {}
-    for token in named:
-        key, _, text = token.partition("=")
-        key = key.lower()
-        if key not in MOS_PARAMETERS:
-            raise NetlistError(path, number, f"unknown parameter '{key}' on {name}")
-        if key in values:
-            raise NetlistError(path, number, f"parameter '{key}' given twice on {name}")
-        try:
-            values[key] = parse_number(text)
-        except ValueError as error:
-            raise NetlistError(path, number, f"{error} for {key} of {name}") from None
+    values = parameters(path, number, name, named, MOS_PARAMETERS)
 
     for key in ("w", "l"):
         if key not in values:
@@ -271,18 +277,7 @@ def parse_resistor(path, number, name, nets, model, named):
     if not name:
         raise NetlistError(path, number, "instance without a name")
 
-    values = {}
-    for token in named:
-        key, _, text = token.partition("=")
-        key = key.lower()
-        if key not in RESISTOR_PARAMETERS:
-            raise NetlistError(path, number, f"unknown parameter '{key}' on {name}")
-        if key in values:
-            raise NetlistError(path, number, f"parameter '{key}' given twice on {name}")
-        try:
-            values[key] = parse_number(text)
-        except ValueError as error:
-            raise NetlistError(path, number, f"{error} for {key} of {name}") from None
+    values = parameters(path, number, name, named, RESISTOR_PARAMETERS)
 
     for key in ("w", "l"):
         if key not in values:

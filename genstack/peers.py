@@ -295,24 +295,35 @@ def terminal_of(net):
     return (key, terminal) if key and terminal in ("S", "D") else (None, None)
 
 
-def gather(fingers, keys, side, path):
-    """Join the fingers of each device by its S and D labels and sum them."""
+def group_by_label(items, labels, read, pair, keys, side, path):
+    """Items of an extraction grouped by the size label on both their ends.
+
+    labels gives an item's two end nets and read turns a net into its size
+    key and end; both ends must carry one key, with the two ends of pair.
+    """
     found = {}
-    for finger in fingers:
-        drain_key, drain_end = terminal_of(finger.drain)
-        source_key, source_end = terminal_of(finger.source)
-        where = f"{path}:{finger.line}: {finger.name}"
-        if drain_key is None and source_key is None:
-            raise PeerError(f"{where} is tied to no device label ({finger.drain}, {finger.source})")
-        if drain_key != source_key or {drain_end, source_end} != {"S", "D"}:
-            raise PeerError(f"{where} joins {finger.drain} to {finger.source}")
-        if drain_key not in keys:
-            raise PeerError(f"{where} carries label {drain_key}, which is not among the sizes of this run")
-        found.setdefault(drain_key, []).append(finger)
+    for item in items:
+        first, second = labels(item)
+        (first_key, first_end), (second_key, second_end) = read(first), read(second)
+        where = f"{path}:{item.line}: {item.name}"
+        if first_key is None and second_key is None:
+            raise PeerError(f"{where} is tied to no device label ({first}, {second})")
+        if first_key != second_key or {first_end, second_end} != pair:
+            raise PeerError(f"{where} joins {first} to {second}")
+        if first_key not in keys:
+            raise PeerError(f"{where} carries label {first_key}, which is not among the sizes of this run")
+        found.setdefault(first_key, []).append(item)
 
     missing = [key for key in keys if key not in found]
     if missing:
         raise PeerError(f"{side} extraction {path} lacks device {', '.join(missing)}")
+    return found
+
+
+def gather(fingers, keys, side, path):
+    """Join the fingers of each device by its S and D labels and sum them."""
+    found = group_by_label(fingers, lambda finger: (finger.drain, finger.source), terminal_of, {"S", "D"},
+                           keys, side, path)
 
     result = {}
     for key, members in found.items():
@@ -337,21 +348,8 @@ def end_of(net):
 
 def gather_resistors(resistors, keys, side, path):
     """Join each resistor to its size by its PLUS and MINUS labels."""
-    found = {}
-    for resistor in resistors:
-        (first_key, first_end), (second_key, second_end) = map(end_of, resistor.ends)
-        where = f"{path}:{resistor.line}: {resistor.name}"
-        if first_key is None and second_key is None:
-            raise PeerError(f"{where} is tied to no device label ({', '.join(resistor.ends)})")
-        if first_key != second_key or {first_end, second_end} != {"PLUS", "MINUS"}:
-            raise PeerError(f"{where} joins {resistor.ends[0]} to {resistor.ends[1]}")
-        if first_key not in keys:
-            raise PeerError(f"{where} carries label {first_key}, which is not among the sizes of this run")
-        found.setdefault(first_key, []).append(resistor)
-
-    missing = [key for key in keys if key not in found]
-    if missing:
-        raise PeerError(f"{side} extraction {path} lacks device {', '.join(missing)}")
+    found = group_by_label(resistors, lambda resistor: tuple(resistor.ends), end_of, {"PLUS", "MINUS"},
+                           keys, side, path)
 
     result = {}
     for key, members in found.items():
