@@ -326,13 +326,20 @@ each tap and the stack drops at code 6 (``--taps``). ``ngspice_s`` is the time
 that ngspice reports for the whole deck on one thread.
 
 The extracted leg holds one device per finger, 254 in all, with 1285 wiring
-resistors. Three settings of ``hbridge.inc`` let every run of every corner
-finish on it. VCC is an ideal source, and the P1 drives follow the ideal T3
-source, because a VCC behind 1 Ω and a drive that followed it stopped runs
-with a time step too small at the source stack's edges. The current tolerance
-is 100 pA, which moved the stress by 0.2 mV and the tap charges by 0.04 % at
-codes 6 and 7 against the default 1 pA and let the remaining runs finish.
-ngspice uses its KLU solver, which took 34 s against 56 s for one period.
+resistors, and ngspice stopped some runs on it with a time step too small at a
+drive edge. ``hbridge.inc`` therefore takes VCC and the taps as ideal
+sources, because behind 1 Ω, with or without decoupling, they stopped runs at
+the source stack's edges and at the discharge edge. It sets the current
+tolerance to 100 pA, which moved the stress by 0.2 mV and the tap charges by
+0.04 % at codes 6 and 7 against the default 1 pA, and it holds the truncation
+error to trtol 1, a seventh of ngspice's default. Magic's extracted netlist
+of the leg differs in its node names from one extraction to the next, and
+with it the run that stops: before trtol 1, one run of about ninety stopped in
+each whole sign-off run, at a corner that changed from one to the next, while
+the same run repeated alone finished. A run that stops leaves its row not
+measured at that corner. ngspice uses its KLU solver, which took 34 s against 56 s for its
+default solver on one period at tt, in runs of ``period.sp`` while VCC still
+stood behind 1 Ω.
 
 The figures below come from ``signoff run signoff/stimdrv.toml --only spec``
 on 2026-12-20 (the run of the commit that last changed this section), with
@@ -359,14 +366,14 @@ the start of the cathodic phase to the start of the discharge, thesis load.
 =========  ==========  ==========  ===========  ===========  ===========  ===========
 corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A  dQ code 6 B
 =========  ==========  ==========  ===========  ===========  ===========  ===========
-tt         6.011 V     6.271 V     28.09 pC     -0.68 pC     21.53 pC     -5.99 pC
-ss_cold    8.116 V     8.097 V     31.15 pC     3.58 pC      28.50 pC     -2.29 pC
-ff_hot     5.707 V     6.099 V     28.78 pC     -0.91 pC     18.00 pC     -9.22 pC
-sf         5.758 V     6.135 V     27.78 pC     -0.86 pC     20.29 pC     -4.02 pC
-fs         6.681 V     6.690 V     29.18 pC     0.17 pC      23.43 pC     -6.03 pC
+tt         6.139 V     6.383 V     28.28 pC     -0.70 pC     21.54 pC     -5.90 pC
+ss_cold    8.155 V     8.136 V     31.34 pC     3.70 pC      28.46 pC     -2.30 pC
+ff_hot     5.801 V     6.245 V     28.98 pC     -0.89 pC     18.08 pC     -9.29 pC
+sf         5.908 V     6.309 V     27.95 pC     -0.85 pC     20.30 pC     -4.09 pC
+fs         6.751 V     6.788 V     29.37 pC     0.15 pC      23.48 pC     -5.98 pC
 =========  ==========  ==========  ===========  ===========  ===========  ===========
 
-Order B stays chosen. Its dQ is 3.6 pC or less at code 1 and 2.3 pC to 9.2 pC
+Order B stays chosen. Its dQ is 3.7 pC or less at code 1 and 2.3 pC to 9.3 pC
 at code 6, against 18 pC to 31 pC for order A, which lifts the sink electrode
 to VCC through Cdl before the current starts, as review case T2 predicted.
 The schematic gave the same ranking (orders A and B at 19 pC to 30 pC and
@@ -381,24 +388,27 @@ the extracted leg.
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-legstress stress       3.3 V      6.270 V    8.166 V    6.098 V    6.134 V    6.696 V
-legorder stress B      3.3 V      6.271 V    8.097 V    6.099 V    6.135 V    6.690 V
+legstress stress       3.3 V      6.383 V    8.204 V    6.245 V    6.309 V    6.796 V
+legorder stress B      3.3 V      6.383 V    8.136 V    6.245 V    6.309 V    6.788 V
 legforced stress       3.3 V      3.385 V    3.300 V    3.464 V    3.385 V    3.401 V
 legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.000 V    3.000 V
-electrode excursion    0.3 V      0.455 V    0.512 V    0.396 V    0.470 V    0.441 V
+electrode excursion    0.3 V      0.455 V    0.511 V    0.397 V    0.468 V    0.441 V
 SNK ceiling            1.1 V min  1.582 V    1.575 V    1.591 V    1.554 V    1.610 V
-edge step              0.5 ns     0.161 ns   0.170 ns   0.200 ns   0.160 ns   0.161 ns
+edge step              0.5 ns     0.122 ns   0.148 ns   0.143 ns   0.112 ns   0.124 ns
 forced step            0.5 ns     0.500 ns   0.500 ns   0.500 ns   0.500 ns   0.500 ns
 =====================  =========  =========  =========  =========  =========  =========
 
 At code 6 into the thesis load the PMOS stack drops 0.21 V (sf) to 0.26 V
 (ss_cold) at mid-phase. EB minus SNK reads 1.33 V to 1.63 V, because the ideal
 sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
-current. ``ngspice_s`` per corner was 370 s to 391 s for ``legstress``,
-134 s to 149 s for ``legorder``, 133 s to 149 s for ``legforced`` and 112 s to
-114 s for ``legramp``, with the eight cores of the machine shared between the
-corners and benches. The spec group took 9.2 minutes of wall time and
-67 minutes of CPU time.
+current. ``ngspice_s`` per corner was 478 s to 498 s for ``legstress``,
+211 s to 226 s for ``legorder``, 106 s to 136 s for ``legforced`` and 89 s to
+95 s for ``legramp``, with six cores of the machine shared between the
+corners and benches. The spec group took 13.7 minutes of wall time and
+78 minutes of CPU time. Holding the truncation error to trtol 1 raised the
+largest stress at tt from 6.270 V to 6.383 V against the same run at the
+default, because the steps around the drive edges shrink from 0.16 ns to
+0.12 ns.
 
 4.5 Misses
 ----------
@@ -410,10 +420,10 @@ and every case below stands in the pending row ``genstack:cell:leg:stress``.
 ============================  ======================  ================================================
 case                          worst                   device, time and cause
 ============================  ======================  ================================================
-source stack turns on         8.17 V (ss_cold)        P3 of the source leg, gate to drain, 200 ns after
+source stack turns on         8.20 V (ss_cold)        P3 of the source leg, gate to drain, 200 ns after
                                                       the phase edge: P1 lifts P12 and P23 by 7 V in
                                                       0.3 ns, P3's gate charge lifts CP from 6 V to
-                                                      11.2 V, and P34 still rests at 3 V (findings L1
+                                                      about 11 V, and P34 still rests at 3 V (findings L1
                                                       and L2)
 replica node R12              3.385 V (tt), 3.46 V    R1 of the idle leg's replica, drain to gate,
                               (ff_hot)                while its electrode sits at 12 V: only leakage
@@ -454,47 +464,50 @@ netlist and the operating point of every transient.
 ============  ===========  ====  =================  ============  ==============
 deck          netlist      runs  ``ngspice_s``      time points   per point
 ============  ===========  ====  =================  ============  ==============
-period.sp     extracted    5     43.0 s to 48.4 s   2110          20.4 to 22.9 ms
-period.sp     schematic    5     2.44 s to 2.92 s   2240          1.09 to 1.30 ms
-pulse.sp      extracted    3     53.8 s to 55.3 s   877 + 900     30.3 to 31.1 ms
-pulse.sp      schematic    3     3.36 s to 3.61 s   1007 + 1086   1.61 to 1.73 ms
-op of DIS     extracted    2     3.01 s and 3.50 s
-op of DIS     schematic    2     0.27 s and 0.28 s
+period.sp     extracted    5     37.7 s to 45.4 s   2491          15.1 to 18.2 ms
+period.sp     schematic    5     2.29 s to 4.25 s   2784          0.82 to 1.53 ms
+pulse.sp      extracted    3     48.3 s to 50.9 s   1257 + 1335   18.6 to 19.6 ms
+pulse.sp      schematic    3     3.77 s to 5.74 s   1551 + 1735   1.15 to 1.75 ms
+op of DIS     extracted    2     2.37 s and 3.69 s
+op of DIS     schematic    2     0.18 s and 0.29 s
 ============  ===========  ====  =================  ============  ==============
 
 Every repeated run gave the same time points and the same figures to the last
 digit printed, so the spread comes from the machine. The extracted run costs
-16 to 17 times the schematic one. ngspice's ``rusage``, read in an earlier run
-of ``pulse.sp`` whose VCC stood behind 1 Ω, put 77 % of the transient time
-into the matrix load, which evaluates the device models (508 MOS in the
+11 to 14 times the schematic one. ngspice's ``rusage``, read in an earlier run
+of ``pulse.sp`` whose supplies stood behind 1 Ω, put 77 % of the transient
+time into the matrix load, which evaluates the device models (508 MOS in the
 H-bridge against 36).
 
 The design document (Section 4.5) budgets 14 minutes of wall time on 2 cores
 for 40 samples at 5 corners, 8.4 s of CPU time per sample. A sample runs a
 short-phase transient through codes 1 to 6, the pulse pairs at codes 6 and 1
 (``pulse.sp``) and the operating point of DIS. The short-phase transient is
-estimated by counting time points. The points of ``pulse.sp`` crowd into the
-2.2 µs after each phase edge (416 per pulse pair extracted, 565 on the
-schematic), and elsewhere the 0.3 µs step sets 3.39 points per µs. Six pulse
-pairs of 5 µs phases 20 µs apart then hold 2786 points extracted and 3684 on
-the schematic, which are multiplied by the CPU time per point of ``pulse.sp``.
+estimated by counting time points. In an earlier run of ``pulse.sp`` at
+ngspice's default truncation error, the points crowded into the 2.2 µs after
+each phase edge (416 per pulse pair extracted, 565 on the schematic), and
+elsewhere the 0.3 µs step set 3.39 points per µs. Six pulse pairs of 5 µs
+phases 20 µs apart then held 2786 points extracted and 3684 on the schematic.
+trtol 1 raised the points of ``pulse.sp`` by 1.46 times extracted and 1.58
+times on the schematic, so the estimate takes 4059 and 5809 points and
+multiplies them by the CPU time per point of ``pulse.sp``.
 
 =========================================  ====================  ====================
 figure                                     extracted             schematic
 =========================================  ====================  ====================
-pulse pairs, codes 6 and 1                 53.8 s to 55.3 s      3.36 s to 3.61 s
-short-phase transient, estimate            84.3 s to 86.7 s      5.92 s to 6.36 s
-operating point of DIS                     3.01 s to 3.50 s      0.28 s
-CPU time per sample                        141 s to 146 s        9.6 s to 10.3 s
-40 samples at 5 corners on 2 cores         235 min to 243 min    15.9 min to 17.1 min
-ratio to the 14 min budget                 16.8 to 17.3          1.14 to 1.22
+pulse pairs, codes 6 and 1                 48.3 s to 50.9 s      3.77 s to 5.74 s
+short-phase transient, estimate            75.7 s to 79.8 s      6.66 s to 10.1 s
+operating point of DIS                     2.37 s to 3.69 s      0.18 s to 0.29 s
+CPU time per sample                        126 s to 134 s        10.6 s to 16.2 s
+40 samples at 5 corners on 2 cores         211 min to 224 min    17.7 min to 27.0 min
+ratio to the 14 min budget                 15.0 to 16.0          1.26 to 1.93
 =========================================  ====================  ====================
 
 The budget of Section 4.5 does not hold on the extracted H-bridge alone. The
-14 minutes hold about 12 samples in all on the extracted netlist, and the
-schematic H-bridge alone already exceeds them by 14 % to 22 %. The bench has
-no VDD ramp, level shifters, decode or DAC, so every figure covers the
-H-bridge only, and the Monte Carlo plan is to be redone before it is built.
+14 minutes hold about 13 samples in all on the extracted netlist, and the
+schematic H-bridge alone already exceeds them. The bench has no VDD ramp, level
+shifters, decode or DAC, so every figure covers the H-bridge only, and the
+Monte Carlo plan is to be redone before it is built.
 
 The charge of a tap is the integral of the current of its ideal source over
 the 500 µs period of ``period.sp`` at code 6, and the peak is the largest
@@ -503,24 +516,23 @@ magnitude of that current. A negative charge is supplied by the tap.
 ===========  ==========  ==========  ==========  ==============
 figure       tt          ss_cold     ff_hot      tt, schematic
 ===========  ==========  ==========  ==========  ==============
-T1 charge    -6.32 pC    -4.94 pC    -6.13 pC    -7.24 pC
-T2 charge    2.44 pC     2.81 pC     2.33 pC     2.01 pC
-T3 charge    3.82 pC     10.08 pC    3.64 pC     5.36 pC
-T1 peak      16.46 mA    15.45 mA    17.23 mA    16.45 mA
-T2 peak      6.06 mA     6.39 mA     6.26 mA     6.66 mA
-T3 peak      9.13 mA     16.80 mA    8.58 mA     10.01 mA
+T1 charge    -6.32 pC    -4.93 pC    -6.18 pC    -7.36 pC
+T2 charge    2.38 pC     2.79 pC     2.24 pC     1.99 pC
+T3 charge    4.03 pC     10.46 pC    3.89 pC     5.50 pC
+T1 peak      16.76 mA    15.70 mA    17.38 mA    16.52 mA
+T2 peak      6.05 mA     6.48 mA     6.22 mA     6.64 mA
+T3 peak      9.13 mA     19.13 mA    8.56 mA     10.36 mA
 ===========  ==========  ==========  ==========  ==============
 
 Every peak falls 200 ns after a phase start, when the source stack turns on.
-At ss_cold T3 takes in 10.1 pC, and in the same run CP and B are driven above
-T3 at the source stack's turn-on (finding L2). On the extracted leg ``pulse.sp``
-gives dQ of -5.99 pC at code 6 and -0.68 pC at code 1, against -5.50 pC and
--0.68 pC on the schematic.
+At ss_cold T3 takes in 10.5 pC, and in the same run CP and B are driven above
+T3 at the source stack's turn-on (finding L2). On the extracted leg
+``pulse.sp`` gives dQ of -5.89 pC at code 6 and -0.69 pC at code 1, against
+-5.35 pC and -0.71 pC on the schematic.
 
 The figures of this section come from runs of 2026-12-20 on the benches of
 the commit that last changed this section, with ngspice-45 and one thread per
-run, two runs at a time on an 8-core machine that carried no other job. The
-commands are these, each with a run folder of its own.
+run, two runs at a time on an 8-core machine that carried no sign-off run. The commands are these, each with a run folder of its own.
 
 .. code-block:: sh
 

@@ -432,7 +432,7 @@ their state on the extracted leg at every corner.
 ========  ===================================================  =========================================
 finding   run                                                  state on the extracted leg
 ========  ===================================================  =========================================
-R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (8.17 V, L1 and L2)
+R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (8.20 V, L1 and L2)
 R2        ``legramp``, ``legforced``                           off stacks rest at 3.00 V a device
 R3        ``legforced``                                        3.30 V to 3.46 V, unmet on the replica's
                                                                R1 (finding L3)
@@ -441,7 +441,7 @@ R6        ``legramp``, 10 µs and 100 µs, VL early and late     met, 3.00 V at 
 S3        ``legramp``, ``legforced``                           off stacks 3.00 V a device, met
 M1        ``legstress`` at code 6                              PMOS stack drops 0.21 V to 0.26 V, met
 T1        ``legorder``, ``legstress`` excursion                0.40 V to 0.51 V past a rail, unmet
-T2        ``legorder`` dQ                                      order A 18 pC to 31 pC, order B 9.2 pC
+T2        ``legorder`` dQ                                      order A 18 pC to 31 pC, order B 9.3 pC
                                                                or less, order B chosen
 T5        ``legsnk``                                           SNK ceiling 1.55 V to 1.61 V, met
 ========  ===================================================  =========================================
@@ -481,9 +481,9 @@ on 2026-12-20).
    * - L2
      - When P1 turns on with its electrode near 0 V, P12 and P23 rise by
        7 V in 0.3 ns while P34 still rests near 3 V. The gate charge of P3's
-       40 fingers lifts CP from 6 V to 11.2 V, because ``adapt``'s clamps
+       40 fingers lifts CP from 6 V to about 11 V, because ``adapt``'s clamps
        (MA, MC and MF, 10 µm and 20 µm at microamperes of bias) reach CP
-       through the channel's wiring and cannot hold it. P3 sees 8.17 V from
+       through the channel's wiring and cannot hold it. P3 sees 8.20 V from
        gate to drain at ss_cold on the extracted leg, against 5.93 V on the
        schematic.
      - blocks rows 3 and 3a
@@ -507,7 +507,8 @@ on 2026-12-20).
    * - L4
      - The taps must carry the leg's edge charge. In one period at code 6
        the extracted leg draws 6.3 pC from T1 and returns 2.4 pC to T2 and
-       3.8 pC to T3, with peaks of 9 mA to 17 mA in the nanosecond after
+       3.8 pC to 4.0 pC to T3 (the stand-in takes 3.8 pC), with peaks of
+       9 mA to 17 mA in the nanosecond after
        the source stack turns on. A stand-in generator (rppd ladder with
        diode-biased push-pull followers of 2 µA) holds its taps within
        10 mV of k x VCC / 4 at rest, but under that charge T1 droops by

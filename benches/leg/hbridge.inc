@@ -12,23 +12,21 @@
 * time step too small. On the extracted leg the current tolerance is 100 pA
 * for the same reason; at code 6 and 7 into the thesis load it moved the
 * stress by 0.2 mV and the tap charges by 0.04 % against the default 1 pA.
-.option itl4 = 50 rshunt = 1e14 abstol = 1e-10
+* The truncation error is held to a seventh of ngspice's default (trtol 1),
+* which finished runs that stopped at the source stack's edges at ss_cold.
+.option itl4 = 50 rshunt = 1e14 abstol = 1e-10 trtol = 1
 
 * ============================================================================
 * Supplies and taps
 * ============================================================================
 
-* VCC is ideal. Each tap has 1 Ohm of source resistance, which the solver
-* needs at the switch edges and which moves no figure by more than
-* millivolts. A VCC behind 1 Ohm and its decoupling stopped runs on the
-* extracted leg with a time step too small at the source stack's edges.
+* VCC and the taps are ideal. Behind 1 Ohm, with or without decoupling, they
+* stopped runs on the extracted leg with a time step too small at the source
+* stack's edges and at the discharge edge.
 vcc   vcc  0  {vcc}
-vt1   t1s  0  {vcc / 4}
-vt2   t2s  0  {vcc / 2}
-vt3   t3s  0  {3 * vcc / 4}
-rt1   t1s  t1  1
-rt2   t2s  t2  1
-rt3   t3s  t3  1
+vt1   t1   0  {vcc / 4}
+vt2   t2   0  {vcc / 2}
+vt3   t3   0  {3 * vcc / 4}
 vvl   vl   0  3.0
 
 * ============================================================================
@@ -63,12 +61,10 @@ vdis  dis  0  pwl(0 1 {t_init} 1 {t_init + t_edge} 0 {t_dis} 0 {t_dis + t_edge} 
 * ============================================================================
 * Switch drives and sink
 * ============================================================================
-* P1 is off at VCC and on at T3, N1 off at 0 V and on at VL. The P1 drives
-* follow the T3 source ahead of its 1 Ohm, so that no drive moves with the
-* current the bridge draws.
+* P1 is off at VCC and on at T3, N1 off at 0 V and on at VL.
 
-bgpa  gpa  0  v = v(vcc) - (v(vcc) - v(t3s)) * v(sa)
-bgpb  gpb  0  v = v(vcc) - (v(vcc) - v(t3s)) * v(sb)
+bgpa  gpa  0  v = v(vcc) - (v(vcc) - v(t3)) * v(sa)
+bgpb  gpb  0  v = v(vcc) - (v(vcc) - v(t3)) * v(sb)
 bgna  gna  0  v = v(vl) * v(ka)
 bgnb  gnb  0  v = v(vl) * v(kb)
 * The sink stands in for dac3, and disch for a switch of about 100 Ohm that

@@ -52,7 +52,7 @@ XF3P T2 p3 T3 T3 sg13_hv_pmos w={wf} l={ld} ng=1
 * Generator, decoupling and the leg's tap charge
 * ============================================================================
 * The leg bench on the extracted leg draws 6.3 pC from T1 and returns 2.4 pC
-* to T2 and 3.8 pC to T3 in one period at code 6, with peaks of 16 mA, 6 mA
+* to T2 and 3.8 pC to 4.0 pC to T3 in one period at code 6, with peaks of 16 mA, 6 mA
 * and 9 mA in the nanosecond after the source stack turns on. The stand-in
 * draws the whole period's charge in one 1 ns triangle. Decoupling sits only
 * between neighbouring levels.
