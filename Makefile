@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder
+CELLS   := nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder tapgen
 CONFIG  := signoff/stimdrv.toml
 
-.PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells legcpu review test clean
+.PHONY: all setup netlist gds sim check wells kitlvs peers signoff extract bench legwells legcpu legorder crossings review test clean
 
 all: setup netlist gds sim check signoff
 
@@ -32,6 +32,8 @@ build/netlist/%.spice: xschem/%.sch
 
 build/netlist/leg.spice: xschem/stack_p4.sch xschem/stack_n4.sch xschem/adapt.sch \
                          xschem/stack_p4.sym xschem/stack_n4.sym xschem/adapt.sym
+
+build/netlist/tapgen.spice: xschem/ladder.sch xschem/ladder.sym
 
 # The leg with the junctions of its wells: drawn for the stacks, planned for
 # adapt, whose electrode-side tub passes 9.9 V.
@@ -62,7 +64,7 @@ FLAT := nmos_tub pmos_well guard_nmos stack_n4 stack_p4
 wells: gds
 	$(PYTHON) -m genstack.checks wells build/gds $(FLAT) --substrate guard_nmos \
 	    --netlists build/netlist --spice build/wells
-	$(PYTHON) -m genstack.checks wells build/gds adapt leg ladder
+	$(PYTHON) -m genstack.checks wells build/gds adapt leg ladder tapgen
 
 kitlvs: gds
 	$(PYTHON) -m genstack.checks kitlvs --gds build/gds --netlists build/netlist \
@@ -97,6 +99,26 @@ legcpu: extract
 	    --corner tt --out build/legcpu/period -- benches/leg/post.py 'period_*.raw' --taps
 	$(PYTHON) benches/leg/run.py benches/leg/pulse.sp build/extracted/leg.spice \
 	    --corner tt --out build/legcpu/pulse -- benches/leg/post.py 'pulse_*.raw' --taps --dq
+
+# Both edge orders at every corner on the extracted leg. The order was chosen
+# on these runs, and the sign-off keeps only order B's runs, in legstress.
+CORNERS   := tt ss_cold ff_hot sf fs
+
+legorder: extract
+	for corner in $(CORNERS); do \
+	    $(PYTHON) benches/leg/run.py benches/leg/legorder.sp build/extracted/leg.spice --corner $$corner \
+	        --out build/legorder/$$corner -- benches/leg/post.py 'legorder_*.raw' --dq || exit 1; \
+	done
+
+# The tap generator's bench at the crossings of the design document, once
+# outside CI, on the extracted tapgen.
+CROSSINGS := ss_cold_res_typ ff_hot_vdd_low ss_cold_res_bcs ff_hot_res_wcs
+
+crossings: extract
+	for corner in $(CROSSINGS); do \
+	    $(PYTHON) benches/leg/run.py benches/tapgen/tapgen.sp build/extracted/tapgen.spice --corner $$corner \
+	        --out build/crossings/$$corner -- benches/tapgen/post.py || exit 1; \
+	done
 
 review:
 	bash benches/review/run.sh

@@ -1,6 +1,6 @@
 ..
    ----------------------------------------------------------------------------
-   benches.rst    measured bench figures of the stacks and the leg
+   benches.rst    measured bench figures of the stacks, leg and tapgen
    ----------------------------------------------------------------------------
 
 =============
@@ -299,9 +299,10 @@ period holds no edge. The benches are listed below.
 =============  ==========================================================================
 bench          runs
 =============  ==========================================================================
-``legorder``   orders A and B, codes 1 and 6, thesis load with and without Rf
-``legstress``  order B, codes 0 to 7 into the thesis load, codes 0, 1, 6 and 7 into
-               Rs = 3 kΩ alone and with Cdl
+``legorder``   orders A and B, codes 1 and 6, thesis load with and without Rf,
+               outside the sign-off (``make legorder``)
+``legstress``  order B, codes 0 to 7 into the thesis load, codes 1 and 6 without Rf,
+               codes 0, 1, 6 and 7 into Rs = 3 kΩ alone and with Cdl
 ``legforced``  every switch off, EA forced from 0 V to 12 V and back in 1 µs each
 ``legramp``    VCC from 0 V to 12 V in 10 µs and 100 µs, VL before and after VCC
 ``legsnk``     SNK swept under the conducting NMOS stack with EL at 2.09 V
@@ -310,13 +311,13 @@ bench          runs
 =============  ==========================================================================
 
 In the sign-off every bench but ``legsnk`` is a command of
-``benches/leg/run.py``. It writes the deck with the sign-off's corner header
-and the extracted ``leg``, adds a save of every device terminal of the run
-(about 770 nodes, where a save of all nodes would add the seven internal nodes
-of each of the 508 MOS), copies the kit's ``.spiceinit`` beside it, runs
-ngspice on one thread and then the post script. The same runner takes a
-netlist and a corner of its own outside the sign-off (``make legwells``,
-``make legcpu``).
+``benches/leg/run.py``, and ``legorder`` runs only outside it. The runner
+writes the deck with the sign-off's corner header and the extracted ``leg``, adds a save
+of every device terminal of the run (about 770 nodes, where a save of all
+nodes would add the seven internal nodes of each of the 508 MOS), copies the
+kit's ``.spiceinit`` beside it, runs ngspice on one thread and then the post
+script. The same runner takes a netlist and a corner of its own outside the
+sign-off (``make legwells``, ``make legcpu``, ``make legorder``).
 
 ``benches/leg/post.py`` runs the device-stress measurement on every raw file
 and prints the worst pair per run and per drive edge, the electrode excursion
@@ -342,7 +343,7 @@ default solver on one period at tt, in runs of ``period.sp`` while VCC still
 stood behind 1 Ω.
 
 The figures below come from ``signoff run signoff/stimdrv.toml --only spec``
-on 2026-12-20 (the run of the commit that last changed this section), with
+on 2026-12-21 (the run of the commit that last changed this section), with
 ngspice-45 on the extracted ``leg``. The sign-off simulator cannot load the
 kit's well junction models and the extraction writes no junctions, so these
 runs leave the junctions out (pending rows ``genstack:tool:junctions_in_benches``
@@ -379,6 +380,13 @@ to VCC through Cdl before the current starts, as review case T2 predicted.
 The schematic gave the same ranking (orders A and B at 19 pC to 30 pC and
 9.8 pC or less). Neither order keeps every device within 3.3 V (Section 4.5).
 
+The table comes from the sign-off run of 2026-12-20, when ``legorder`` was
+part of the sign-off. Once order B was chosen, its runs of ``legorder`` moved
+into ``legstress``, and the comparison of both orders runs only outside the
+sign-off, which saves about 21 minutes of CPU time in each CI run. The dQ
+figures of ``legstress`` on 2026-12-21 agree with the column of order B above
+within 0.02 pC.
+
 4.4 Results
 -----------
 
@@ -388,24 +396,23 @@ the extracted leg.
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-legstress stress       3.3 V      6.383 V    8.204 V    6.245 V    6.309 V    6.796 V
-legorder stress B      3.3 V      6.383 V    8.136 V    6.245 V    6.309 V    6.788 V
+legstress stress       3.3 V      6.378 V    8.205 V    6.245 V    6.310 V    6.797 V
 legforced stress       3.3 V      3.385 V    3.300 V    3.464 V    3.385 V    3.401 V
 legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.000 V    3.000 V
 electrode excursion    0.3 V      0.455 V    0.511 V    0.397 V    0.468 V    0.441 V
 SNK ceiling            1.1 V min  1.582 V    1.575 V    1.591 V    1.554 V    1.610 V
-edge step              0.5 ns     0.122 ns   0.148 ns   0.143 ns   0.112 ns   0.124 ns
+edge step              0.5 ns     0.122 ns   0.150 ns   0.143 ns   0.126 ns   0.124 ns
 forced step            0.5 ns     0.500 ns   0.500 ns   0.500 ns   0.500 ns   0.500 ns
 =====================  =========  =========  =========  =========  =========  =========
 
 At code 6 into the thesis load the PMOS stack drops 0.21 V (sf) to 0.26 V
 (ss_cold) at mid-phase. EB minus SNK reads 1.33 V to 1.63 V, because the ideal
 sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
-current. ``ngspice_s`` per corner was 478 s to 498 s for ``legstress``,
-211 s to 226 s for ``legorder``, 106 s to 136 s for ``legforced`` and 89 s to
-95 s for ``legramp``, with six cores of the machine shared between the
-corners and benches. The spec group took 13.7 minutes of wall time and
-78 minutes of CPU time. Holding the truncation error to trtol 1 raised the
+current. ``ngspice_s`` per corner was 795 s to 839 s for ``legstress``,
+168 s to 217 s for ``legforced``, 120 s to 127 s for ``legramp`` and 23 s to
+25 s for ``tapgen``, with six cores of the machine shared between the corners
+and benches while other jobs ran on the remaining two. The spec group took
+16.7 minutes of wall time and 91 minutes of CPU time. Holding the truncation error to trtol 1 raised the
 largest stress at tt from 6.270 V to 6.383 V against the same run at the
 default, because the steps around the drive edges shrink from 0.16 ns to
 0.12 ns.
@@ -544,3 +551,146 @@ run, two runs at a time on an 8-core machine that carried no sign-off run. The c
 The same commands ran on ``build/netlist/leg.spice`` for the schematic, and
 ``period.sp`` at ss_cold and ff_hot once each. The operating point came from a
 copy of ``pulse.sp`` whose control block holds ``op`` alone.
+
+5 Tap Generator
+===============
+
+5.1 Bench
+---------
+
+``benches/tapgen/tapgen.sp`` runs on the extracted ``tapgen`` with VCC and VDDH
+from ideal sources of the bench. The runs are listed below.
+
+===================  ===========================================================================
+run                  what it does
+===================  ===========================================================================
+rest                 operating point at VCC = 12 V and VDDH = 3.3 V: each tap against k x VCC / 4,
+                     VL, and the standby current from VCC and from VDDH
+load                 DC sweep of a load on VL from 0 µA to 5 µA
+droop                the leg's tap charge of one period at code 6 on the extracted leg at tt
+                     (6.32 pC from T1, 2.38 pC into T2, 4.03 pC into T3, Section 4.6), each
+                     drawn in one 1 ns triangle at 20 µs, then 3 pC from VL in 1 ns at 60 µs
+ramps                VCC from 0 V to 12 V in 10 µs and in 100 µs, once with VDDH on from the
+                     start and once with VDDH ramping in after VCC has settled
+===================  ===========================================================================
+
+The VL step stands for the gate charge of one N1 switch (200/0.6 µm), which
+takes 1.34 pC to reach 3 V with its drain held at 1 V at tt, doubled for the
+Miller charge and rounded up. ``benches/leg/run.py`` writes the run with a save
+of every device terminal, and ``benches/tapgen/post.py`` prints the figures.
+A droop is the largest distance from the value just before the step, and a
+recovery time is the time after the step from which the net stays within
+10 mV of that value. The stress figure of the ramps covers every MOS and rppd
+of ``tapgen``, bulk included, and the droop run's stress is printed apart.
+
+5.2 Results
+-----------
+
+The figures of the extracted ``tapgen`` at every corner are given below. The
+first five rows are binding rows of ``signoff/stimdrv.toml``, and the droop
+rows are stretch rows.
+
+=========================  =========  =========  =========  =========  =========  =========
+figure                     limit      tt         ss_cold    ff_hot     sf         fs
+=========================  =========  =========  =========  =========  =========  =========
+tap error, largest         0.1 V      5.90 mV    5.65 mV    6.19 mV    5.76 mV    6.05 mV
+VL, lowest over the load   2.9 V min  2.953 V    2.954 V    2.953 V    2.954 V    2.953 V
+VL, highest over the load  3.1 V      2.994 V    2.995 V    2.993 V    2.994 V    2.994 V
+VL peak in the ramps       3.15 V     2.997 V    2.999 V    2.994 V    2.997 V    2.997 V
+stress in the ramps        3.3 V      3.036 V    3.041 V    3.031 V    3.035 V    3.036 V
+tap droop                  0.1 V      0.288 V    0.297 V    0.279 V    0.283 V    0.293 V
+stress under the droop     3.3 V      3.413 V    3.426 V    3.400 V    3.406 V    3.421 V
+VL droop                   0.1 V      0.328 V    0.338 V    0.317 V    0.322 V    0.333 V
+=========================  =========  =========  =========  =========  =========  =========
+
+Every tap sits above k x VCC / 4 by about the same amount, so the three errors
+of a corner agree within 0.03 mV. The largest stress of the ramps is C0's
+well to gate, T1 against GND, when VDDH comes up after VCC in the 10 µs ramp.
+T3 droops most under the leg's charge and T2 least, and every tap is back
+within 10 mV 2.2 µs after the charge. VL is back within 10 mV after 0.25 µs
+to 0.27 µs. The standby currents and the droop figures are listed below.
+
+=========================  =========  =========  =========  =========  =========
+figure                     tt         ss_cold    ff_hot     sf         fs
+=========================  =========  =========  =========  =========  =========
+current from VCC           3.79 µA    3.15 µA    4.53 µA    3.80 µA    3.78 µA
+current from VDDH          2.82 µA    2.36 µA    3.37 µA    2.83 µA    2.82 µA
+T1 droop                   0.279 V    0.287 V    0.270 V    0.274 V    0.284 V
+T2 droop                   0.135 V    0.139 V    0.130 V    0.132 V    0.137 V
+T3 droop                   0.288 V    0.297 V    0.279 V    0.283 V    0.293 V
+taps back within 10 mV     2.22 µs    2.19 µs    2.20 µs    2.24 µs    2.19 µs
+=========================  =========  =========  =========  =========  =========
+
+At 12 V and 3.3 V the standby power is 48 µW to 66 µW, of which VDDH takes
+8 µW to 11 µW. The figures come from the same sign-off run as those of
+Section 4.4, on 2026-12-21.
+
+5.3 Calculation
+---------------
+
+The string from VCC to GND holds four ladder segments and four diode pairs,
+so VCC = 4 (VGS(N) + VSG(P) + Vseg), where Vseg is the drop across one segment
+of two rppd. By symmetry every ladder node N1 to N3 sits at exactly
+k x VCC / 4, whatever the diode drops are. An operating point of the
+schematic at tt with an ammeter in series with the ladder gave the figures
+below, against a calculation from the node voltages of the same run and the
+resistance of one rppd from the kit's model card (553.0 kΩ at tt, Section 6
+of ``doc/blocks.rst``).
+
+==============================  ================  ================
+figure                          calculated        ngspice
+==============================  ================  ================
+VGS of N1                                         0.7321 V
+VSG of P1                                         0.9238 V
+segment drop Vseg               1.3441 V          1.3441 V
+ladder current Vseg / 2R        1.2153 µA         1.2152 µA
+node N1                         3.000 V           3.000 V
+tap T1                          3.000 V           3.0059 V
+==============================  ================  ================
+
+The taps stand 5.9 mV above their ladder nodes because each follower has 3 V
+from drain to source where its diode has only its own gate voltage, and the
+NMOS and PMOS followers of a tap shift by different amounts.
+The ratio T1 / VCC is 0.25049 against 0.25 calculated. The current from VCC is
+the ladder's 1.22 µA plus 2.54 µA through F3N, which carries the bias of the
+followers of all three taps (3.76 µA in all on the schematic).
+
+5.4 Crossings
+-------------
+
+The tapgen bench ran once at the crossings of the design document (Section
+5.6) on the extracted ``tapgen``, in the runs of ``make crossings`` on
+2026-12-21. The
+MOS, diode and resistor corners and the temperature of each crossing are given
+with its figures below. VDD does not reach ``tapgen``.
+
+=========================  ================  ================  ================  ================
+figure                     ss, rppd typ,     ff, rppd typ,     ss, rppd bcs,     ff, rppd wcs,
+                           -20 °C            85 °C, 1.08 V     -20 °C            85 °C
+=========================  ================  ================  ================  ================
+tap error                  5.68 mV           6.15 mV           5.71 mV           6.12 mV
+VL over the load           2.956 V to        2.952 V to        2.957 V to        2.951 V to
+                           2.995 V           2.994 V           2.994 V           2.994 V
+VL peak in the ramps       2.998 V           2.996 V           2.997 V           2.997 V
+stress in the ramps        3.039 V           3.033 V           3.037 V           3.036 V
+tap droop                  0.297 V           0.279 V           0.297 V           0.279 V
+current from VCC           3.41 µA           4.15 µA           3.73 µA           3.84 µA
+=========================  ================  ================  ================  ================
+
+Every binding row holds at every crossing, and the droop rows miss as they do
+at the corners. ``make crossings`` runs ``benches/leg/run.py`` with the
+crossing's corner sections from its own table on ``build/extracted/tapgen.spice``.
+
+5.5 Misses
+----------
+
+The droop rows miss at every corner. The leg's tap charge of one period
+reaches the taps in about 1 ns at the source stack's turn-on (findings L1 and
+L2), far faster than the followers' microamperes can answer, so only the
+decoupling holds the taps. Each level has 2000 µm² of hv PMOS gate, about
+8.8 pF, and T1 and T3 move by 0.28 V to 0.30 V. The same charge puts 3.40 V to
+3.43 V across C1, well to gate, because T2 rises while T1 falls. About three
+times the decoupling would bring the droop to 0.1 V, about 19,000 µm² more for
+the four tap levels
+(finding L4, ``doc/design_review.rst``). The droop rows stand as stretch rows
+in ``genstack:cell:tapgen`` until the fix of L1 and L2 sets the charge.

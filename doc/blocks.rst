@@ -1,6 +1,6 @@
 ..
    ----------------------------------------------------------------------------
-   blocks.rst    composed blocks: placement, routing, adapt and leg
+   blocks.rst    composed blocks: placement, routing and the block cells
    ----------------------------------------------------------------------------
 
 ===============
@@ -24,6 +24,10 @@ is a position in µm on the 10 nm placement grid. Without X an instance follows
 the one to its left: cells abut at their boundaries, and devices keep the well
 spacing of a stack. Devices of one row are aligned at their drawing origin, so
 the source and drain exits of equal fingers line up.
+
+A row is raised where the channel below it is narrower than the wells need,
+so that each of its devices keeps the same well space from the devices of the
+rows below as from a neighbour in its own row.
 
 Routing uses the two metals above the cells. The table lists what each carries.
 
@@ -193,3 +197,61 @@ alone take about 7800 µm², and each well with its tie ring and the space
 between wells adds the rest. The cell passes the kit's DRC deck, the LVS and
 extraction of ``signoff``, the kit's KLayout LVS, the isolated-well check and
 the guard-ring check.
+
+7 tapgen
+========
+
+``tapgen`` makes the taps T1, T2 and T3 from VCC and the low-side rail VL
+from VDDH. It places one ``ladder``, whose segments are joined in series
+through a diode pair at each tap node: a PMOS diode (P1 to P3) below the node
+and an NMOS diode (N1 to N3) above it. D0 at GND and P4 at VCC close the
+string, so the four intervals stay equal and the nodes N1 to N3 sit at
+k x VCC / 4. Each tap is driven by an NMOS follower whose gate is on the diode
+node above it and a PMOS follower whose gate is on the diode node below it,
+each placed between the tap and its neighbouring level. F1P and F3N carry the
+current of two followers and are twice as wide.
+
+VL comes from VDDH through MP, which mirrors the diode MD eight times. M1 has
+its source on VL and its gate on the ladder node P1, so it compares VL with the
+ladder node N1 through a device of the same current density as P1. MB, a
+mirror of D0, sinks M1's bias at X. When VL rises, M1 takes more of MB's
+current, MD and MP carry less, and VL falls back. VP holds VL low while VCC,
+and with it the ladder, is missing. VL stays above 2.9 V up to about 10 µA
+of load at tt, and it collapses near 21 µA, eight times MB's current (one DC
+sweep of the schematic).
+
+C0 to C3 decouple each level to the one below it and CV decouples VL to GND.
+Each is a PMOS in inversion, with its well, source and drain on the upper net
+and its gate on the lower one, because at a 1 ns charge pulse it acts like
+its full gate capacitance, while the same device in accumulation droops twice
+as far (``benches/review/l4_decap.sp``). Each holds 2000 µm² of gate, about
+8.8 pF.
+
+The ladder is placed at the bottom, with its eight nodes on tracks in the
+channel above it. The nineteen small devices stand in one row turned upside
+down, so that their gates face those tracks, and twelve pairs of neighbours
+share an exit. The decoupling devices stand one to a row above, with their
+gates facing down, and the taps, VCC and VL run between the channels on
+spines at the right. D0 and MB, whose bulk is on GND, sit in tubs like every
+NMOS of a composed block. Apart from the wells of the ladder's fourth segment,
+the NWells of P4 and C3 and F3N's tub, all on VCC, are the only ones with
+PWell:block rings.
+
+The pins are listed below.
+
+======================  ======  ==============================================
+pin                     side    reached from
+======================  ======  ==============================================
+T1 T2 T3 VCC VDDH VL    east    their tracks in the channel above the devices
+GND                     west    the substrate ring
+======================  ======  ==============================================
+
+The taps, VL, VCC and VDDH are drawn for 1.0 mA. The leg's gate charge
+reaches them in peaks of up to 17 mA for 1 ns, but their average stays in the
+microamperes. The ladder nodes, X and the ties are drawn for 0.3 mA.
+
+The cell is 229.5 µm by 173.5 µm, 39813 µm² (``signoff run``, 2026-12-21), of
+which the ladder takes 13176 µm² and the five decoupling devices in their
+wells about 12000 µm². It passes the kit's DRC deck, the LVS and extraction
+of ``signoff``, the kit's KLayout LVS, the isolated-well check and the
+guard-ring check.

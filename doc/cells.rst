@@ -31,6 +31,13 @@ the gate bar leaves upward on Metal2. Source and drain leave the well sideways
 on Metal2 at the same height, so neighbours in a stack join with one straight
 strap.
 
+A finger narrower than 2.34 µm leaves its drain plate less than 1 µm for the
+exits. Its gate contacts and the tops of its source and drain strips are then
+raised above the diffusion by the difference, so that its exits are 1 µm high
+(2 mA on Metal2) and line up with those of every other raised device. The
+channel is unchanged, and the peer comparison draws the device without the
+lift.
+
 The dimensions that set the size of a well are given below with the rule that
 sets each of them.
 

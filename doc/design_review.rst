@@ -14,13 +14,12 @@ reading of the design raised five more cases (S1 to S5). Each finding keeps its
 fix and the test or run that must cover it. A finding is open until that test
 or run exists and passes.
 
-Only the central cells exist so far: the hv devices in their own wells, the
-4-high NMOS and PMOS stacks, the guard rings, the DRC fault, the stack benches
-for on-resistance and for the CPU time of one period, and the project checks
-(guard-ring closure, isolated wells, the kit's KLayout LVS and the peer
-comparison). Only R12 is covered by these. Every other finding below is open
-and names the row of the pending list (``signoff/pending``) under which it
-waits.
+The hv devices in their own wells, the 4-high stacks, the leg with
+``adapt``, the ladder and ``tapgen`` exist so far, with their benches and the
+project checks (guard-ring closure, isolated wells, the kit's KLayout LVS and
+the peer comparison). Sections 4 and 5 give what these cover. Every finding
+below that is not closed names the row of the pending list
+(``signoff/pending``) under which it waits.
 
 1 First Design Review
 =====================
@@ -436,12 +435,12 @@ R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet
 R2        ``legramp``, ``legforced``                           off stacks rest at 3.00 V a device
 R3        ``legforced``                                        3.30 V to 3.46 V, unmet on the replica's
                                                                R1 (finding L3)
-R5        ``legorder``, ``legstress`` with 0.5 ns drives       unmet at the source turn-on (L1, L2)
+R5        ``legstress`` with 0.5 ns drives                     unmet at the source turn-on (L1, L2)
 R6        ``legramp``, 10 µs and 100 µs, VL early and late     met, 3.00 V at every corner
 S3        ``legramp``, ``legforced``                           off stacks 3.00 V a device, met
 M1        ``legstress`` at code 6                              PMOS stack drops 0.21 V to 0.26 V, met
-T1        ``legorder``, ``legstress`` excursion                0.40 V to 0.51 V past a rail, unmet
-T2        ``legorder`` dQ                                      order A 18 pC to 31 pC, order B 9.3 pC
+T1        ``legstress`` excursion                              0.40 V to 0.51 V past a rail, unmet
+T2        ``legorder`` dQ (``make legorder``)                  order A 18 pC to 31 pC, order B 9.3 pC
                                                                or less, order B chosen
 T5        ``legsnk``                                           SNK ceiling 1.55 V to 1.61 V, met
 ========  ===================================================  =========================================
@@ -477,7 +476,7 @@ on 2026-12-20).
        replica that carries a scaled copy of the sink current. Either one
        changes the architecture and goes to a design review before it is
        built.
-     - ``legorder``, ``legstress``
+     - ``legstress``
    * - L2
      - When P1 turns on with its electrode near 0 V, P12 and P23 rise by
        7 V in 0.3 ns while P34 still rests near 3 V. The gate charge of P3's
@@ -491,7 +490,7 @@ on 2026-12-20).
        sized for the gate charge of its stack device, or slow the P1 edge
        of ``lsh`` until the stack nodes follow within the clamps' reach,
        and take the charge of each gate net from the extracted leg.
-     - ``legorder``, ``legstress``
+     - ``legstress``
    * - L3
      - Nothing but leakage sets the replica's node R12, between R1 (gate
        and source on GND) and R2 (gate on T1). With the electrode at 12 V
@@ -519,4 +518,56 @@ on 2026-12-20).
      - Size the decoupling of ``tapgen`` together with the fix of L1 and
        L2, which sets the charge the taps must carry, and with the edge
        time of ``lsh``, and weigh it against the area row.
-     - ``benches/review/l4_tap_droop.sp``
+     - ``benches/review/l4_tap_droop.sp``, the droop run of the
+       ``tapgen`` bench (Section 5)
+
+5 Tap Generator
+===============
+
+``tapgen`` is built and signed off, and its bench runs on the extracted cell
+at every corner (``doc/benches.rst``, Section 5). The runs that now cover
+findings of the reviews are listed below with their state on the extracted
+``tapgen``.
+
+========  ===================================================  =========================================
+finding   run                                                  state on the extracted tapgen
+========  ===================================================  =========================================
+R4        ``tapgen`` rest, tap error printed                   taps 5.7 mV to 6.2 mV above k x VCC / 4,
+                                                               met; the ladder's halves over wells of
+                                                               their own
+R6        ``tapgen`` ramps of 10 µs and 100 µs                 3.03 V to 3.04 V on any device, met
+R7        ``tapgen`` ramps with VDDH before and after VCC      taps follow VCC alone, VL peaks at 3.00 V,
+                                                               met for ``tapgen``
+S3        ``tapgen`` rest                                      four equal segments, taps at 0.25, 0.5 and
+                                                               0.75 of VCC within 6.2 mV, met
+S4        ``tapgen`` load and ramps                            VL 2.95 V to 3.00 V over 0 µA to 5 µA,
+                                                               never above 3.00 V, met
+R12       fault ``tap2_short_tap1``, ``tests/test_kitlvs.py``  the LVS of ``signoff`` and the kit's LVS
+                                                               both fail the T2 short, met for LVS
+L4        ``tapgen`` droop                                     taps move 0.28 V to 0.30 V, unmet
+========  ===================================================  =========================================
+
+R4 stays open for the mismatch run of row 3d, R7 for ``vddok`` and ``lsh``,
+and R12's row-3 half for ``stimdrv``, whose stress bench must break on the T2
+short.
+
+The decoupling of ``tapgen`` is 2000 µm² of hv PMOS gate per level, about
+8.8 pF, with the well, source and drain on the upper level and the gate on
+the lower one. A review deck (``benches/review/l4_decap.sp``, run with
+``benches/review/run.sh`` at tt on 2026-12-21) takes 6.3 pC out of each of
+three ways to place that gate in 1 ns. In inversion the PMOS moves by 0.734 V
+at the peak and settles at 0.706 V, as an ideal 8.8 pF does (0.716 V). In
+accumulation, with the gate on the upper level, the same device moves by
+1.51 V at the peak and settles at 0.693 V, and an NMOS in inversion moves by
+0.857 V. The models thus give a PMOS in accumulation only about half its
+capacitance at a 1 ns edge, so every decoupling device of the project is a
+PMOS in inversion.
+
+With that decoupling the taps move by 0.28 V to 0.30 V under the leg's charge
+of one period in 1 ns, and C1 sees 3.40 V to 3.43 V from well to gate. The
+0.1 V of the stress budget would take about three times the decoupling, near
+19,000 µm² more for the four tap levels, while the charge itself comes from
+the source stack's turn-on that L1 and L2 must change. The size is therefore
+left at 2000 µm² per level, and the droop rows stay as stretch rows in
+``genstack:cell:tapgen`` until the fix of L1 and L2 sets the charge.
+

@@ -19,7 +19,7 @@ one line per cell and exits non-zero unless every cell passes.
 .. code-block:: sh
 
    python3 -m genstack.checks kitlvs --gds build/gds --netlists build/netlist \
-       --run-dir build/kitlvs nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder
+       --run-dir build/kitlvs nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder tapgen
 
 Each cell gets its own run folder (``build/kitlvs/CELL``), which is emptied
 before the run. Two cells are run at a time.
@@ -126,6 +126,7 @@ cell            compared by the kit's LVS           not compared    covered inst
 ``adapt``       every port                          (none)
 ``leg``         every port                          (none)
 ``ladder``      A1 to B4                            GND             ``signoff`` lvs, guard-ring check
+``tapgen``      every port                          (none)
 ==============  ==================================  ==============  =====================================
 
 Every pin that is not compared sits on a ring without a device. GND is the
@@ -141,3 +142,8 @@ of ``nmos_tub`` with every Via1 between its NWell ring and D removed passes the
 kit's LVS, and this case is kept in the tests as an expected miss. The tie of
 a tub's NWell ring to its drain net is therefore not compared by the kit's
 LVS.
+
+A copy of ``tapgen`` with one Metal2 strap across the pins of T1 and T2 fails
+the kit's LVS with ``netlists don't match``, and its extracted netlist holds
+the single net ``T1|T2``. The layout short of T2 to T1 (review case R12) is
+therefore found by the kit's LVS as well as by the LVS of ``signoff``.

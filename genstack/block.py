@@ -12,10 +12,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import analog, netlist, stack, tech, views
-from .devices import mos
 from .route import (METALS, SIDES, Art, Port, RouteError, capacity_ma, cuts_for, pad, pin, via_array,
                     via_stack, width_for)
-from .wells import HIGH_WELL, TIE, grow, guard_ring, place_device
+from .wells import HIGH_WELL, TIE, device, grow, guard_ring, place_device
 
 
 @dataclasses.dataclass
@@ -251,9 +250,9 @@ def device_art(block, item, instance):
     well_net = instance.d if kind == "tub" else instance.s
     if well_net not in block.plan:
         raise BlockError(f"{block.cell}: the supply plan gives no highest voltage for {well_net}, the well net of {item.name}")
-    device = mos(stack.MODELS_BY_NAME[instance.model], stack.nm(instance.w * instance.m), stack.nm(instance.l),
-                 instance.fingers * instance.m)
-    placed = place_device(item.name, device, kind, instance.s, instance.d, block.plan[well_net] > HIGH_WELL)
+    drawn = device(stack.MODELS_BY_NAME[instance.model], stack.nm(instance.w * instance.m), stack.nm(instance.l),
+                   instance.fingers * instance.m)
+    placed = place_device(item.name, drawn, kind, instance.s, instance.d, block.plan[well_net] > HIGH_WELL)
     ports = {"s": Port(tech.METAL2, placed.source, "W"), "d": Port(tech.METAL2, placed.drain, "E"),
              "g": Port(tech.METAL2, placed.gate, "N")}
     nets = {"s": instance.s, "d": instance.d, "g": instance.g}
@@ -316,16 +315,43 @@ def draw_item(block, item, member, library):
 
 def device_gap(left, right):
     """Space between the outlines of two devices in a row: the well rules, as in a stack."""
-    a, b = moved_placed(left), moved_placed(right)
+    return outline_gap(moved_placed(left), moved_placed(right))
+
+
+def row_gap(lower, upper):
+    """Space between the outlines of two devices in rows one above the other: the row rules turned upright."""
+    upright = db.Trans(db.Trans.R270)
+    return outline_gap(moved_placed(lower, upright), moved_placed(upper, upright))
+
+
+def outline_gap(a, b):
     gap = stack.well_gap(a, b)
     return gap - (a.outline.right - a.well.right) - (b.well.left - b.outline.left)
 
 
-def moved_placed(item):
+def moved_placed(item, turn=None):
     placed = item.device
     orient = db.Trans(ORIENTS[item.orient])
+    if turn is not None:
+        orient = turn * orient
     return dataclasses.replace(placed, outline=placed.outline.transformed(orient), well=placed.well.transformed(orient),
                                buried=placed.buried.transformed(orient) if not placed.buried.empty() else db.Box())
+
+
+def row_rise(below, members_of_row):
+    """How far a row must rise so that its devices keep the well rules from every device below it."""
+    rise = 0
+    for item in members_of_row:
+        if item.device is None:
+            continue
+        for other in below:
+            if other.device is None:
+                continue
+            gap = row_gap(other, item)
+            if item.outline.left - other.outline.right >= gap or other.outline.left - item.outline.right >= gap:
+                continue
+            rise = max(rise, other.outline.top + gap - item.outline.bottom)
+    return tech.snap_up(rise)
 
 
 def check_overlaps(block, items):
@@ -436,12 +462,14 @@ def lay_rows(block, rows, plan):
             else:
                 left = cursor
             lift = -lowest if item.device is not None else -item.outline.bottom
-            move = db.Vector(left - item.outline.left, base + lift)
-            item.trans = db.Trans(move) * item.trans
-            item.outline = item.outline.moved(move)
-            item.ports = {name: (net, Port(port.layer, port.box.moved(move), port.side))
-                          for name, (net, port) in item.ports.items()}
+            shift(item, db.Vector(left - item.outline.left, base + lift))
             cursor, previous = item.outline.right, item
+
+        # An empty or narrow channel leaves the rows closer than the wells allow.
+        rise = row_rise([one for lower in rows[:row] for one in lower], members_of_row)
+        if rise:
+            for item in members_of_row:
+                shift(item, db.Vector(0, rise))
         members_of_row.sort(key=lambda one: one.outline.left)
         top = max(one.outline.top for one in members_of_row)
         nets = list(block.channels[row]) if row < len(block.channels) else []
@@ -456,6 +484,12 @@ def lay_rows(block, rows, plan):
     if len(block.channels) > len(rows):
         raise BlockError(f"{block.cell}: {len(block.channels)} channels for {len(rows)} rows")
     check_overlaps(block, [item for members_of_row in rows for item in members_of_row])
+
+
+def shift(item, move):
+    item.trans = db.Trans(move) * item.trans
+    item.outline = item.outline.moved(move)
+    item.ports = {name: (net, Port(port.layer, port.box.moved(move), port.side)) for name, (net, port) in item.ports.items()}
 
 
 def lane(block, lanes, key, net, what, twice):

@@ -35,6 +35,7 @@ class Mos:
     source_bar: db.Box   # Metal1 joining every source strip
     drain_strips: list   # Metal1 over each drain column
     thick_oxide: db.Box
+    lift: int = 0        # gate contacts and strips raised this far for the exits of a narrow finger
 
     @property
     def model(self):
@@ -56,20 +57,23 @@ def check_size(kind, width, length, fingers):
     return finger
 
 
-def mos(kind, width, length, fingers):
+def mos(kind, width, length, fingers, lift=0):
     """Draw an hv MOS of total width W and length L (nm) with the given number of fingers.
 
     Even source and drain columns alternate from the left, source first, so an even
-    finger count puts sources at both ends.
+    finger count puts sources at both ends. lift raises the gate contacts and the
+    tops of the source and drain strips above the diffusion by that much.
     """
     finger = check_size(kind, width, length, fingers)
+    if lift < 0 or lift % tech.GRID:
+        raise ValueError(f"{kind}: lift of {lift} nm is negative or off the 5 nm grid")
     art = Art()
     pitch = length + INNER_SD
     width_x = 2 * OUTER_SD + fingers * length + (fingers - 1) * INNER_SD
     activ = art.box(tech.ACTIV, 0, 0, width_x, finger)
 
     # gates and their bar
-    cont_bottom = finger + GATE_CONT
+    cont_bottom = finger + lift + GATE_CONT
     poly_top = cont_bottom + tech.CNT_A + tech.CNT_D
     gates = []
     for n in range(fingers):
@@ -82,7 +86,7 @@ def mos(kind, width, length, fingers):
 
     # source and drain columns
     strip_bottom = tech.CNT_C - 50
-    strip_top = finger - tech.CNT_C + 50
+    strip_top = finger + lift - tech.CNT_C + 50
     source_top = strip_bottom - SOURCE_GAP
     source_bar = db.Box(0, source_top - SOURCE_BAR, width_x, source_top)
     art.add(tech.METAL1, source_bar)
@@ -107,7 +111,7 @@ def mos(kind, width, length, fingers):
     if kind == "pmos":
         art.box(tech.PSD, -tech.PSD_C, -tech.PSD_I1, width_x + tech.PSD_C, finger + tech.PSD_I1)
     art.label(MODELS[kind], tech.TEXT, width_x // 2, finger // 2)
-    return Mos(kind, width, length, fingers, art, activ, gate_bar, source_bar, drains, oxide)
+    return Mos(kind, width, length, fingers, art, activ, gate_bar, source_bar, drains, oxide, lift)
 
 
 def hv_nmos(width, length, fingers=1):

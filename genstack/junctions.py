@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from . import netlist, stack
-from .devices import MODELS, mos
-from .wells import BLOCK_WIDTH, place_device
+from .devices import MODELS
+from .wells import BLOCK_WIDTH, device, place_device
 
 HEADER = "* {cell}: simulation netlist with well junctions, written by python3 -m genstack junctions"
 
@@ -36,10 +36,10 @@ def planned(subcircuit, high=()):
             raise JunctionError(f"{subcircuit.path}, line {instance.line}: {instance.name} is no hv MOS")
         if instance.b != instance.s:
             raise JunctionError(f"{subcircuit.path}, line {instance.line}: {instance.name} has its bulk off its source")
-        device = mos(kind, stack.nm(instance.w * instance.m), stack.nm(instance.l), instance.fingers * instance.m)
+        drawn = device(kind, stack.nm(instance.w * instance.m), stack.nm(instance.l), instance.fingers * instance.m)
         well_kind = stack.WELL_OF[MODELS[kind]]
         ring_net = instance.d if well_kind == "tub" else instance.s
-        placed = place_device(instance.name, device, well_kind, instance.s, instance.d, ring_net in high)
+        placed = place_device(instance.name, drawn, well_kind, instance.s, instance.d, ring_net in high)
         box = placed.well
         block = f"{BLOCK_WIDTH / 1000:.3f}u" if ring_net in high else "0.000u"
         sizes = f"l={box.width() / 1000:.4f}u w={box.height() / 1000:.4f}u xd={block}"

@@ -214,6 +214,22 @@ def parameters(path, number, name, named, known):
     return values
 
 
+def size_counts(path, number, name, values, least, positive=False):
+    """The counts named in least as whole numbers, once w and l are found (above zero if positive)."""
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(path, number, f"{name} has no {key}")
+        if positive and values[key] <= 0:
+            raise NetlistError(path, number, f"{key} of {name} must be positive")
+    counts = {}
+    for key, lowest in least.items():
+        value = values.get(key, Decimal(lowest))
+        if value != value.to_integral_value() or value < lowest:
+            raise NetlistError(path, number, f"{key} of {name} must be a whole number of {lowest} or more")
+        counts[key] = int(value)
+    return counts
+
+
 def parse_instance(path, number, tokens):
     positional = [token for token in tokens if "=" not in token]
     named = [token for token in tokens if "=" in token]
@@ -239,19 +255,7 @@ def parse_instance(path, number, tokens):
             raise NetlistError(path, number, "instance without a name")
 
     values = parameters(path, number, name, named, MOS_PARAMETERS)
-
-    for key in ("w", "l"):
-        if key not in values:
-            raise NetlistError(path, number, f"{name} has no {key}")
-        if values[key] <= 0:
-            raise NetlistError(path, number, f"{key} of {name} must be positive")
-    counts = {}
-    for key in ("ng", "m"):
-        value = values.get(key, Decimal(1))
-        if value != value.to_integral_value() or value < 1:
-            raise NetlistError(path, number, f"{key} of {name} must be a whole number of 1 or more")
-        counts[key] = int(value)
-
+    counts = size_counts(path, number, name, values, {"ng": 1, "m": 1}, positive=True)
     check_size(path, number, name, model.lower(), values["w"], values["l"], counts["ng"])
     width, length = (float(values[key] * 1000000) for key in ("w", "l"))
 
@@ -278,16 +282,7 @@ def parse_resistor(path, number, name, nets, model, named):
         raise NetlistError(path, number, "instance without a name")
 
     values = parameters(path, number, name, named, RESISTOR_PARAMETERS)
-
-    for key in ("w", "l"):
-        if key not in values:
-            raise NetlistError(path, number, f"{name} has no {key}")
-    counts = {}
-    for key, least in (("b", 0), ("m", 1)):
-        value = values.get(key, Decimal(least))
-        if value != value.to_integral_value() or value < least:
-            raise NetlistError(path, number, f"{key} of {name} must be a whole number of {least} or more")
-        counts[key] = int(value)
+    counts = size_counts(path, number, name, values, {"b": 0, "m": 1})
     space = values.get("ps", DEFAULT_SPACE)
     check_resistor(path, number, name, model, values["w"], values["l"], space, counts["b"])
 

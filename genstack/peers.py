@@ -320,6 +320,13 @@ def group_by_label(items, labels, read, pair, keys, side, path):
     return found
 
 
+def one_model(members, key, side):
+    models = {member.model for member in members}
+    if len(models) > 1:
+        raise PeerError(f"{side} device {key} extracts as {', '.join(sorted(models))}")
+    return models.pop()
+
+
 def gather(fingers, keys, side, path):
     """Join the fingers of each device by its S and D labels and sum them."""
     found = group_by_label(fingers, lambda finger: (finger.drain, finger.source), terminal_of, {"S", "D"},
@@ -327,9 +334,7 @@ def gather(fingers, keys, side, path):
 
     result = {}
     for key, members in found.items():
-        models = {finger.model for finger in members}
-        if len(models) > 1:
-            raise PeerError(f"{side} device {key} extracts as {', '.join(sorted(models))}")
+        model = one_model(members, key, side)
         values = {"W": 0.0, "AS": 0.0, "AD": 0.0, "PS": 0.0, "PD": 0.0}
         for finger in members:
             values["W"] += finger.values["W"]
@@ -337,7 +342,7 @@ def gather(fingers, keys, side, path):
                 ours = "AS" if end.endswith("_S") else "AD"
                 values[ours] += finger.values[area]
                 values["P" + ours[1]] += finger.values[perimeter]
-        result[key] = Extracted(models.pop(), len(members), [finger.values["L"] for finger in members], values)
+        result[key] = Extracted(model, len(members), [finger.values["L"] for finger in members], values)
     return result
 
 
@@ -353,10 +358,7 @@ def gather_resistors(resistors, keys, side, path):
 
     result = {}
     for key, members in found.items():
-        models = {resistor.model for resistor in members}
-        if len(models) > 1:
-            raise PeerError(f"{side} device {key} extracts as {', '.join(sorted(models))}")
-        result[key] = ExtractedResistor(models.pop(), len(members), dict(members[0].values))
+        result[key] = ExtractedResistor(one_model(members, key, side), len(members), dict(members[0].values))
     return result
 
 
@@ -944,36 +946,42 @@ def paragraph(text):
     return textwrap.fill(" ".join(text.split()), 80, break_on_hyphens=False, break_long_words=False) + "\n"
 
 
-def mos_tables(rows, misses):
-    lines = [paragraph("The extracted figures are listed below as kit / genstack.")]
-    header = ["kind", "W (µm)", "L (µm)", "fingers", "total W (µm)", "extracted L (µm)", "AS (µm²)",
-              "AD (µm²)", "PS (µm)", "PD (µm)"]
-    body = [size_columns(row.size) + [pair(figure, row.figures[figure]) if figure in row.figures else "-"
-                                      for figure in FIGURES] for row in rows]
-    lines.append(table(header, body))
+FOOTPRINT_HEADER = ["kit box (µm)", "kit area (µm²)", "genstack box (µm)", "genstack area (µm²)",
+                    "kit draw (ms)", "genstack draw (ms)", "verdict"]
 
-    lines.append(paragraph("The footprints and draw times are listed below. Each box is given as width x "
-                           "height."))
-    header = ["kind", "W (µm)", "L (µm)", "fingers", "kit box (µm)", "kit area (µm²)", "genstack box (µm)",
-              "genstack area (µm²)", "kit draw (ms)", "genstack draw (ms)", "verdict"]
-    lines.append(table(header, [size_columns(row.size) + footprint_columns(row, misses) for row in rows]))
+
+def result_tables(rows, misses, size_header, figure_header, figures, scales, figure_text, footprint_text):
+    lines = [paragraph(figure_text)]
+    body = [size_columns(row.size) + [pair(figure, row.figures[figure], scales) if figure in row.figures else "-"
+                                      for figure in figures] for row in rows]
+    lines.append(table(size_header + figure_header, body))
+
+    lines.append(paragraph(footprint_text))
+    body = [size_columns(row.size) + footprint_columns(row, misses) for row in rows]
+    lines.append(table(size_header + FOOTPRINT_HEADER, body))
     return lines
+
+
+def mos_tables(rows, misses):
+    return result_tables(
+        rows, misses,
+        size_header=["kind", "W (µm)", "L (µm)", "fingers"],
+        figure_header=["total W (µm)", "extracted L (µm)", "AS (µm²)", "AD (µm²)", "PS (µm)", "PD (µm)"],
+        figures=FIGURES, scales=SCALES,
+        figure_text="The extracted figures are listed below as kit / genstack.",
+        footprint_text="The footprints and draw times are listed below. Each box is given as width x height.")
 
 
 def resistor_tables(rows, misses):
-    lines = [paragraph("The extracted figures are listed below as kit / genstack. W, L, bends and space "
-                       "are the sizes that both sides were asked for.")]
-    header = ["W (µm)", "L (µm)", "bends", "space (µm)", "w (µm)", "l (µm)", "ps (µm)", "b", "R (kΩ)"]
-    body = [size_columns(row.size) + [pair(figure, row.figures[figure], RES_SCALES) if figure in row.figures
-                                      else "-" for figure in RES_FIGURES] for row in rows]
-    lines.append(table(header, body))
-
-    lines.append(paragraph("The footprints and draw times of the resistors are listed below. Each box is given "
-                           "as width x height."))
-    header = ["W (µm)", "L (µm)", "bends", "space (µm)", "kit box (µm)", "kit area (µm²)", "genstack box (µm)",
-              "genstack area (µm²)", "kit draw (ms)", "genstack draw (ms)", "verdict"]
-    lines.append(table(header, [size_columns(row.size) + footprint_columns(row, misses) for row in rows]))
-    return lines
+    return result_tables(
+        rows, misses,
+        size_header=["W (µm)", "L (µm)", "bends", "space (µm)"],
+        figure_header=["w (µm)", "l (µm)", "ps (µm)", "b", "R (kΩ)"],
+        figures=RES_FIGURES, scales=RES_SCALES,
+        figure_text="The extracted figures are listed below as kit / genstack. W, L, bends and space are the "
+                    "sizes that both sides were asked for.",
+        footprint_text="The footprints and draw times of the resistors are listed below. Each box is given as "
+                       "width x height.")
 
 
 def footprint_columns(row, misses):

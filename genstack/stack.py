@@ -7,9 +7,9 @@ import dataclasses
 import klayout.db as db
 
 from . import tech
-from .devices import MODELS, mos
+from .devices import MODELS
 from .route import Art, pin
-from .wells import HIGH_WELL, TIE, grow, guard_ring, place_device
+from .wells import HIGH_WELL, TIE, device, grow, guard_ring, place_device
 
 WELL_OF = {"sg13_hv_nmos": "tub", "sg13_hv_pmos": "nwell"}
 PIN_LENGTH = 1000
@@ -71,8 +71,8 @@ def draw(instances, plan, substrate, well=None, guards=()):
             raise StackError(f"{instance.name}: bulk {instance.b} must be tied to its source {instance.s}")
         if kind == "substrate" and instance.b != substrate:
             raise StackError(f"{instance.name}: a device in the substrate has its bulk on {substrate}")
-        device = mos(MODELS_BY_NAME[instance.model], nm(instance.w * instance.m), nm(instance.l), instance.fingers * instance.m)
-        placed.append(place_device(instance.name, device, kind, instance.s, instance.d, plan.high(level)))
+        drawn = device(MODELS_BY_NAME[instance.model], nm(instance.w * instance.m), nm(instance.l), instance.fingers * instance.m)
+        placed.append(place_device(instance.name, drawn, kind, instance.s, instance.d, plan.high(level)))
 
     # side by side, wells apart by their rules
     art, frames, cursor = Art(), [], 0

@@ -7,6 +7,7 @@ import dataclasses
 import klayout.db as db
 
 from . import tech
+from .devices import mos as draw_mos
 from .route import Art, Ring, contacts, vias1
 
 TIE = 340                     # tap diffusion width of every ring
@@ -21,6 +22,8 @@ HIGH_WELL = 9.9               # V, a well that can rise above this gets a PWell:
 EXIT = 2000                   # height of the source and drain exits on Metal2
 GATE_EXIT = 1000              # width of the gate exit on Metal2
 PLATE_FLOOR = 640             # drain plate above the diffusion's lower edge, Mn.f from the source strap
+PLATE_CEILING = 700           # drain plate below the diffusion's upper edge, raised with the strips
+NARROW_EXIT = 1000            # least exit height (2 mA on Metal2), for which narrow fingers rise
 
 
 @dataclasses.dataclass
@@ -62,9 +65,20 @@ def tie_ring(art, name, kind, net, outer, devices, width=TIE):
     return inner
 
 
+def exit_lift(finger):
+    """How far a finger must raise its strips so that the drain plate leaves NARROW_EXIT for the exits."""
+    room = finger - PLATE_FLOOR - PLATE_CEILING
+    return tech.snap_up(max(0, NARROW_EXIT - room))
+
+
+def device(kind, width, length, fingers):
+    """A MOS to place in its well, lifted where its fingers are too narrow for the exits."""
+    return draw_mos(kind, width, length, fingers, exit_lift(width // max(fingers, 1)))
+
+
 def plate_span(mos):
     """Lower and upper edge of the drain plate."""
-    return mos.activ.bottom + PLATE_FLOOR, mos.activ.top - 700
+    return mos.activ.bottom + PLATE_FLOOR, mos.activ.top + mos.lift - PLATE_CEILING
 
 
 def exit_band(mos):

@@ -264,15 +264,24 @@ def test_no_cell_or_repeated_cell_fails(tmp_path):
 # Runs of the kit's LVS on copies of the built cells
 # ============================================================================
 
-@pytest.fixture(scope="module")
-def real_runs(tmp_path_factory):
-    missing = cases.missing_build(["stack_n4", "nmos_tub"])
+def require_build(cells):
+    missing = cases.missing_build(cells)
     if missing:
         pytest.fail(f"{', '.join(missing)} missing, run `make gds` first")
-    folder = tmp_path_factory.mktemp("kitlvs")
-    gds_dir, netlist_dir = folder / "gds", folder / "netlist"
-    gds_dir.mkdir()
-    netlist_dir.mkdir()
+
+
+def case_folders(tmp_path_factory, name):
+    """A run folder with empty gds and netlist folders for the copied cells."""
+    folder = tmp_path_factory.mktemp(name)
+    for part in ("gds", "netlist"):
+        (folder / part).mkdir()
+    return folder, folder / "gds", folder / "netlist"
+
+
+@pytest.fixture(scope="module")
+def real_runs(tmp_path_factory):
+    require_build(["stack_n4", "nmos_tub"])
+    folder, gds_dir, netlist_dir = case_folders(tmp_path_factory, "kitlvs")
 
     cases.copy_cell("stack_n4", "stack_n4", gds_dir, netlist_dir)
     gds_path, _ = cases.copy_cell("stack_n4", "n4_short", gds_dir, netlist_dir)
@@ -323,6 +332,58 @@ def test_one_failure_fails_the_run(real_runs):
     code, _, lines = real_runs
     assert code == 1
     assert lines[-1] == "kitlvs: 2 pass, 5 fail"
+
+
+# ============================================================================
+# T2 of tapgen shorted to T1 in the layout only
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def tapgen_runs(tmp_path_factory):
+    require_build(["tapgen"])
+    folder, gds_dir, netlist_dir = case_folders(tmp_path_factory, "kitlvs_tapgen")
+
+    cases.copy_cell("tapgen", "tapgen", gds_dir, netlist_dir)
+    gds_path, _ = cases.copy_cell("tapgen", "tapgen_short", gds_dir, netlist_dir)
+    cases.short_pins(gds_path, "tapgen_short", "T1", "T2")
+
+    out = io.StringIO()
+    code = check_cells(["tapgen", "tapgen_short"], gds_dir, netlist_dir, folder / "run", out=out)
+    lines = out.getvalue().splitlines()
+    return code, {line.split()[1]: line for line in lines if line.startswith("kitlvs ")}, lines, folder / "run"
+
+
+def test_unchanged_tapgen_passes(tapgen_runs):
+    _, verdicts, _, _ = tapgen_runs
+    assert verdicts["tapgen"].startswith("kitlvs tapgen pass")
+    assert verdicts["tapgen"].endswith("compared pins GND VDDH T1 T2 T3 VCC VL")
+
+
+def test_tapgen_t2_short_fails(tapgen_runs):
+    code, verdicts, lines, run = tapgen_runs
+    assert verdicts["tapgen_short"].startswith("kitlvs tapgen_short FAIL: netlists don't match, see ")
+    assert code == 1 and lines[-1] == "kitlvs: 1 pass, 1 fail"
+    extracted = run / "tapgen_short" / "tapgen_short_extracted.cir"
+    assert read_extracted_pins(extracted, "tapgen_short") == ["GND", "VDDH", "T1|T2", "T3", "VCC", "VL"]
+
+
+@pytest.mark.parametrize("second, reason", [("T3", "would touch 3 Metal2 shapes"), ("T9", "no Metal2 label T9")])
+def test_strap_off_the_neighbour_refused(tmp_path, second, reason):
+    require_build(["tapgen"])
+    gds_path, _ = cases.copy_cell("tapgen", "tapgen_short", tmp_path, tmp_path)
+    with pytest.raises(ValueError, match=reason):
+        cases.short_pins(gds_path, "tapgen_short", "T1", second)
+
+
+def test_missing_tapgen_build_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(cases, "BUILD_GDS", tmp_path / "gds")
+    monkeypatch.setattr(cases, "BUILD_NETLIST", tmp_path / "netlist")
+    with pytest.raises(pytest.fail.Exception) as error:
+        require_build(["tapgen"])
+    message = str(error.value)
+    assert message.endswith("missing, run `make gds` first")
+    for name in ("gds/tapgen.gds", "gds/tapgen.rings.json", "netlist/tapgen.spice"):
+        assert str(tmp_path / name) in message
 
 
 # ============================================================================

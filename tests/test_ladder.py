@@ -141,14 +141,22 @@ def test_only_a_well_above_the_limit_gets_a_block_ring():
     assert low.is_empty()
 
 
-def test_body_on_no_end_fails(tmp_path):
-    path = halves_netlist(tmp_path, R1="XR1 C A GND rppd w=0.5u l=5u ps=0.18u b=0 m=1")
-    fails("halves: R1 has its body on GND, on neither of its ends C and A", path=path)
-
-
-def test_body_on_the_lower_end_fails(tmp_path):
-    path = halves_netlist(tmp_path, R1="XR1 C A A rppd w=0.5u l=5u ps=0.18u b=0 m=1")
-    fails("halves: R1 has its body on A (0 V), below its other end C (6 V) in the supply plan", path=path)
+@pytest.mark.parametrize("line, message", [
+    pytest.param("XR1 C A GND rppd w=0.5u l=5u ps=0.18u b=0 m=1",
+                 "halves: R1 has its body on GND, on neither of its ends C and A", id="body_on_no_end"),
+    pytest.param("XR1 C A A rppd w=0.5u l=5u ps=0.18u b=0 m=1",
+                 "halves: R1 has its body on A (0 V), below its other end C (6 V) in the supply plan",
+                 id="body_on_the_lower_end"),
+    pytest.param("XR2 B C B rppd w=0.5u l=5u ps=0.18u b=0 m=2", "halves: R2 has m=2", id="parallel_copies"),
+    pytest.param("XR2 B C B rppd w=0.5u l=5u ps=0.18u b=2 m=1",
+                 "halves: R2: rppd: 2 bends need a space of 400 nm or more, not 180 nm",
+                 id="size_the_generator_cannot_draw"),
+    pytest.param("XR2 B C B rppd w=0.502u l=5u ps=0.18u b=0 m=1",
+                 "halves: R2: rppd: w of 0.502 um is off the 5 nm grid", id="size_off_the_grid"),
+])
+def test_bad_resistor_line_fails(tmp_path, line, message):
+    path = halves_netlist(tmp_path, **{line.split()[0][1:]: line})
+    fails(message, path=path)
 
 
 def test_body_on_the_minus_end_passes_when_it_is_the_upper(tmp_path):
@@ -163,16 +171,6 @@ def test_missing_plan_entry_fails():
           description=halves(plan={"A": 0.0, "B": 12.0}))
 
 
-def test_parallel_copies_fail(tmp_path):
-    path = halves_netlist(tmp_path, R2="XR2 B C B rppd w=0.5u l=5u ps=0.18u b=0 m=2")
-    fails("halves: R2 has m=2", path=path)
-
-
-def test_size_the_generator_cannot_draw_fails(tmp_path):
-    path = halves_netlist(tmp_path, R2="XR2 B C B rppd w=0.5u l=5u ps=0.18u b=2 m=1")
-    fails("halves: R2: rppd: 2 bends need a space of 400 nm or more, not 180 nm", path=path)
-
-
 def test_stack_with_an_rppd_fails(tmp_path):
     path = tmp_path / "one.spice"
     path.write_text(".subckt one D G S GND\nXM1 D G S S sg13_hv_nmos w=10u l=0.6u ng=1 m=1\n"
@@ -180,11 +178,6 @@ def test_stack_with_an_rppd_fails(tmp_path):
     description = block.Block(cell="one", devices=["M1"], plan=stack.SupplyPlan([3.0]))
     with pytest.raises(BlockError, match="one is a stack, which draws no rppd \\(R1\\)"):
         block.draw(description, path)
-
-
-def test_size_off_the_grid_fails(tmp_path):
-    path = halves_netlist(tmp_path, R2="XR2 B C B rppd w=0.502u l=5u ps=0.18u b=0 m=1")
-    fails("halves: R2: rppd: w of 0.502 um is off the 5 nm grid", path=path)
 
 
 def test_kit_netlist_has_an_r_line_per_copy(tmp_path):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases.rawfile import raw_text
 from genstack.checks import stress
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -94,28 +95,6 @@ def make_plot(times, voltages=None, currents=None):
     names = ["time"] + [f"v({node})" for node in voltages] + list(currents)
     columns = {node: [index] for index, node in enumerate(voltages, 1)}
     return stress.Plot("Transient Analysis", table, columns, {name: index for index, name in enumerate(names)})
-
-
-def raw_text(times, vectors, title="leg post case"):
-    """One plot in the ASCII raw format of ngspice."""
-    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in vectors]
-    names = ["time"] + list(vectors)
-    header = [
-        f"Title: {title}",
-        "Date: Thu Jan  1 00:00:00  1970",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(times)}",
-        "Variables:",
-    ]
-    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
-    header.append("Values:")
-    table = np.column_stack([times] + list(vectors.values()))
-    body = []
-    for point, row in enumerate(table):
-        body.append(f" {point}\t{row[0]:.15e}\n" + "".join(f"\t{value:.15e}\n" for value in row[1:]))
-    return "\n".join(header) + "\n" + "\n".join(body) + "\n"
 
 
 @dataclass
@@ -668,20 +647,16 @@ def test_two_plots_fail(tmp_path, monkeypatch, capsys):
     fails(run_post(monkeypatch, capsys, folder, "legorder_*.raw"), "2 plots, one expected")
 
 
-def test_raw_without_electrode_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("vector, message", [
+    pytest.param("v(eb)",  "has no vector eb", id="electrode"),
+    pytest.param("v(gna)", "lacks node gna",   id="device_node"),
+])
+def test_raw_without_a_vector_fails(tmp_path, monkeypatch, capsys, vector, message):
     folder = run_folder(tmp_path, {})
     times, vectors = wave_vectors(Wave())
-    del vectors["v(eb)"]
+    del vectors[vector]
     (folder / "legorder_A_thesis_6.raw").write_text(raw_text(times, vectors))
-    fails(run_post(monkeypatch, capsys, folder, "legorder_*.raw"), "has no vector eb")
-
-
-def test_raw_without_device_node_fails(tmp_path, monkeypatch, capsys):
-    folder = run_folder(tmp_path, {})
-    times, vectors = wave_vectors(Wave())
-    del vectors["v(gna)"]
-    (folder / "legorder_A_thesis_6.raw").write_text(raw_text(times, vectors))
-    fails(run_post(monkeypatch, capsys, folder, "legorder_*.raw"), "lacks node gna")
+    fails(run_post(monkeypatch, capsys, folder, "legorder_*.raw"), message)
 
 
 def test_edge_without_points_reports_the_step_across_it(tmp_path, monkeypatch, capsys):
@@ -854,6 +829,14 @@ def test_unknown_corner_fails():
         runner.kit_header("nokit")
 
 
+def test_crossing_header_flips_the_resistor_corner():
+    header = runner.kit_header("ss_cold_res_bcs")
+    assert header[0].endswith("cornerMOShv.lib mos_ss")
+    assert header[2].endswith("cornerRES.lib res_bcs")
+    assert header[3] == ".temp -20"
+    assert not set(runner.CROSSINGS) & set(runner.CORNERS)
+
+
 @pytest.mark.parametrize("root", [None, "", "empty"])
 def test_missing_kit_fails(tmp_path, monkeypatch, root):
     if root is None:
@@ -875,7 +858,7 @@ def test_corner_sections_in_kit():
         if not (models / name).is_file():
             pytest.fail(f"{name} is missing under $PDK_ROOT/{KIT}")
         sections[name] = set(re.findall(r"^\.lib\s+(\w+)\s*$", (models / name).read_text(), re.I | re.M))
-    for corner, (mos, diodes, resistors, _, _) in runner.CORNERS.items():
+    for corner, (mos, diodes, resistors, _, _) in {**runner.CORNERS, **runner.CROSSINGS}.items():
         assert mos in sections["cornerMOShv.lib"], corner
         assert diodes in sections["cornerDIO.lib"], corner
         assert resistors in sections["cornerRES.lib"], corner

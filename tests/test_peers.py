@@ -153,6 +153,13 @@ def test_fingers_off_their_labels_fail(tmp_path, old, new, message):
         extraction(tmp_path, GOOD.replace(old, new, 1))
 
 
+def test_fingers_of_two_models_fail(tmp_path):
+    text = GOOD.replace("\\$1 sg13_hv_nmos L=0.45u W=1u AS=0.34p", "\\$1 sg13_hv_pmos L=0.45u W=1u AS=0.34p")
+    assert text != GOOD
+    with pytest.raises(peers.PeerError, match="nmos_w1000_l450_f2 extracts as sg13_hv_nmos, sg13_hv_pmos"):
+        extraction(tmp_path, text)
+
+
 # ============================================================================
 # Figures and footprint
 # ============================================================================
@@ -350,15 +357,21 @@ def test_missing_kit_fails(tmp_path):
     assert not out.exists()
 
 
-def test_kit_script_fails_on_an_empty_pcell(tmp_path):
+@pytest.mark.parametrize("entry, message", [
+    pytest.param({"name": "bad", "cell": "nmosHV", "w": "wide", "l": "0.45u", "ng": "1"}, "drew nothing",
+                 id="empty_pcell"),
+    pytest.param({"name": "bad", "cell": "rhigh", "w": "0.5u", "l": "5u", "b": "0"}, "does not draw",
+                 id="unknown_pcell"),
+])
+def test_kit_script_refuses_a_bad_entry(tmp_path, entry, message):
     sizes = tmp_path / "sizes.json"
-    sizes.write_text(json.dumps([{"name": "bad", "cell": "nmosHV", "w": "wide", "l": "0.45u", "ng": "1"}]))
+    sizes.write_text(json.dumps([entry]))
     env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / peers.KIT_KLAYOUT))
     result = subprocess.run(["klayout", "-zz", "-r", str(peers.KIT_SCRIPT), "-rd", f"sizes={sizes}",
                              "-rd", f"gds={tmp_path / 'kit.gds'}", "-rd", f"times={tmp_path / 'times.json'}"],
                             env=env, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
-    assert "drew nothing" in result.stderr
+    assert message in result.stderr
     assert not (tmp_path / "kit.gds").exists()
 
 

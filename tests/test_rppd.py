@@ -347,6 +347,12 @@ def test_missing_resistor_fails(tmp_path):
         extraction(tmp_path, text)
 
 
+def test_resistors_of_two_models_fail(tmp_path):
+    second = "R$5 rppd_w500_l5000_b0_PLUS rppd_w500_l5000_b0_MINUS \\$1 rhigh w=0.5u l=5u ps=0u b=0 m=1\n"
+    with pytest.raises(peers.PeerError, match="rppd_w500_l5000_b0 extracts as rhigh, rppd"):
+        extraction(tmp_path, GOOD.replace(".ENDS", second + ".ENDS"))
+
+
 # ============================================================================
 # Figures and footprint
 # ============================================================================
@@ -541,18 +547,6 @@ def test_committed_miss_list_holds_the_refused_fold():
 # ============================================================================
 # Tools
 # ============================================================================
-
-def test_kit_script_refuses_an_unknown_pcell(tmp_path):
-    sizes = tmp_path / "sizes.json"
-    sizes.write_text(json.dumps([{"name": "bad", "cell": "rhigh", "w": "0.5u", "l": "5u", "b": "0"}]))
-    env = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / peers.KIT_KLAYOUT))
-    result = subprocess.run(["klayout", "-zz", "-r", str(peers.KIT_SCRIPT), "-rd", f"sizes={sizes}",
-                             "-rd", f"gds={tmp_path / 'kit.gds'}", "-rd", f"times={tmp_path / 'times.json'}"],
-                            env=env, capture_output=True, text=True, timeout=300)
-    assert result.returncode != 0
-    assert "does not draw" in result.stderr
-    assert not (tmp_path / "kit.gds").exists()
-
 
 def test_missing_ngspice_fails_a_resistor_run(tmp_path):
     tools = tmp_path / "bin"

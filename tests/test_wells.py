@@ -48,32 +48,17 @@ def test_one_device_per_tub_passes(tmp_path):
     assert sum(" tub at " in line for line in lines) == 2
 
 
-def test_two_devices_in_one_tub_fail(tmp_path):
-    path = write_tubs(tmp_path / "top.gds", "top", [TubCase(devices=2)])
+@pytest.mark.parametrize("case, message", [
+    pytest.param(TubCase(devices=2),        "2 devices share it",             id="two_devices_in_one_tub"),
+    pytest.param(TubCase(ptap=False),       "no p-tap tie",                   id="tub_without_tie"),
+    pytest.param(TubCase(ntap=False),       "no n-tap tie on its NWell ring", id="tub_ring_without_tie"),
+    pytest.param(TubCase(ptap_metal=False), "no Metal1 over its contacts",    id="tie_without_metal"),
+])
+def test_broken_tub_fails(tmp_path, case, message):
+    path = write_tubs(tmp_path / "top.gds", "top", [case])
     lines, passed = verdict(path)
     assert not passed
-    assert "2 devices share it" in broken(lines)[0]
-
-
-def test_tub_without_tie_fails(tmp_path):
-    path = write_tubs(tmp_path / "top.gds", "top", [TubCase(ptap=False)])
-    lines, passed = verdict(path)
-    assert not passed
-    assert "no p-tap tie" in broken(lines)[0]
-
-
-def test_tub_ring_without_tie_fails(tmp_path):
-    path = write_tubs(tmp_path / "top.gds", "top", [TubCase(ntap=False)])
-    lines, passed = verdict(path)
-    assert not passed
-    assert "no n-tap tie on its NWell ring" in broken(lines)[0]
-
-
-def test_tie_without_metal_fails(tmp_path):
-    path = write_tubs(tmp_path / "top.gds", "top", [TubCase(ptap_metal=False)])
-    lines, passed = verdict(path)
-    assert not passed
-    assert "no Metal1 over its contacts" in broken(lines)[0]
+    assert message in broken(lines)[0]
 
 
 def test_tub_without_buried_layer_is_substrate(tmp_path):

@@ -7,7 +7,7 @@ set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(dirname "$here")
-all_cells=(nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder)
+all_cells=(nmos_tub pmos_well guard_nmos stack_n4 stack_p4 adapt leg ladder tapgen)
 
 fail() {
     echo "netlist.sh: $*" >&2

@@ -1,4 +1,4 @@
-legstress one period of the H-bridge at each code into three loads
+legstress one period of the H-bridge for each code and load
 * ----------------------------------------------------------------------------
 * legstress.sp    device stress over periods at every code
 * ----------------------------------------------------------------------------
@@ -39,6 +39,15 @@ end
 
 * Rs alone: Rf of 1 mOhm shorts Cdl. The other loads run at the codes at
 * both ends of the range, which bound the electrode swing.
+alterparam rf = 1e12
+foreach c 1 6
+  alterparam code = $c
+  reset
+  tran 0.3u 160u 0 0.3u
+  write legstress_B_norf_{$c}.raw
+  destroy all
+end
+
 alterparam rs = 3k
 alterparam rf = 1m
 foreach c 0 1 6 7

@@ -27,6 +27,14 @@ CORNERS = {
     "sf":      ("mos_sf", "dio_tt", "res_typ", 37, 1.2),
     "fs":      ("mos_fs", "dio_tt", "res_typ", 37, 1.2),
 }
+
+# The crossings that the design document runs once outside CI
+CROSSINGS = {
+    "ss_cold_res_typ": ("mos_ss", "dio_ss", "res_typ", -20, 1.08),
+    "ff_hot_vdd_low":  ("mos_ff", "dio_ff", "res_typ", 85, 1.08),
+    "ss_cold_res_bcs": ("mos_ss", "dio_ss", "res_bcs", -20, 1.08),
+    "ff_hot_res_wcs":  ("mos_ff", "dio_ff", "res_wcs", 85, 1.32),
+}
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 
@@ -51,9 +59,10 @@ def inline(deck):
 
 def kit_header(corner):
     """Model sections, temperature and supplies of a corner, for a run outside the sign-off."""
-    if corner not in CORNERS:
+    table = {**CORNERS, **CROSSINGS}
+    if corner not in table:
         raise RunError(f"unknown corner {corner}")
-    mos, diodes, resistors, temperature, vdd = CORNERS[corner]
+    mos, diodes, resistors, temperature, vdd = table[corner]
     models = kit_models()
     return [
         f".lib {models / 'models' / 'cornerMOShv.lib'} {mos}",

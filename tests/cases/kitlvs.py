@@ -67,14 +67,20 @@ def metal2_under_label(polygons, labels, net):
     raise ValueError(f"label {net} is not on Metal2")
 
 
-def short_drain_to_gate(gds_path, cell, drain, gate):
-    """Add one Metal2 bridge from the drain plate up to the gate bar above it."""
+def metal2_of(gds_path, cell):
+    """The layout, its top cell, the Metal2 layer and all Metal2 of the cell, merged."""
     layout = db.Layout()
     layout.read(str(gds_path))
     top = layout.cell(cell)
     metal2 = layout.layer(*tech.METAL2)
     region = db.Region(top.begin_shapes_rec(metal2))
     region.merge()
+    return layout, top, metal2, region
+
+
+def short_drain_to_gate(gds_path, cell, drain, gate):
+    """Add one Metal2 bridge from the drain plate up to the gate bar above it."""
+    layout, top, metal2, region = metal2_of(gds_path, cell)
     polygons = list(region.each())
     labels = {}
     for shape in top.begin_shapes_rec(layout.layer(*tech.METAL2_TEXT)).each():
@@ -97,6 +103,40 @@ def short_drain_to_gate(gds_path, cell, drain, gate):
             layout.write(str(gds_path))
             return bridge
     raise ValueError(f"no place for a bridge from {drain} to {gate}")
+
+
+def short_pins(gds_path, cell, first, second):
+    """Add one Metal2 strap across the pin tips of two neighbouring pins of the top cell."""
+    layout, top, metal2, region = metal2_of(gds_path, cell)
+
+    labels = {}
+    for shape in top.shapes(layout.layer(*tech.METAL2_TEXT)).each():
+        if shape.is_text():
+            labels[shape.text.string] = shape.text.position()
+    pins = {}
+    for net in (first, second):
+        if net not in labels:
+            raise ValueError(f"no Metal2 label {net} in {gds_path}")
+        boxes = [shape.bbox() for shape in top.shapes(layout.layer(*tech.METAL2_PIN)).each()
+                 if shape.bbox().contains(labels[net])]
+        if len(boxes) != 1:
+            raise ValueError(f"label {net} is not on one Metal2 pin")
+        pins[net] = boxes[0]
+
+    # The strap must join exactly the two pin shapes and no net between them.
+    low, high = sorted(pins.values(), key=lambda box: box.bottom)
+    strap = db.Box(max(low.left, high.left), low.bottom, min(low.right, high.right), high.top)
+    if strap.width() <= 0:
+        raise ValueError(f"pins {first} and {second} do not overlap in x")
+    touched = region.interacting(db.Region(strap))
+    if touched.count() != 2:
+        raise ValueError(f"a strap from {first} to {second} would touch {touched.count()} Metal2 shapes")
+    for net in pins:
+        if not any(polygon.inside(labels[net]) for polygon in touched.each()):
+            raise ValueError(f"a strap from {first} to {second} would miss the Metal2 of {net}")
+    top.shapes(metal2).insert(strap)
+    layout.write(str(gds_path))
+    return strap
 
 
 def cut_ring_vias(gds_path, cell, source, ring_name):

@@ -46,7 +46,7 @@ needs.
 
 ## 3 Cells
 
-The table lists the cells built so far. `adapt`, `leg` and `ladder` are composed blocks: their
+The table lists the cells built so far. `adapt`, `leg`, `ladder` and `tapgen` are composed blocks: their
 descriptions place devices and cells in rows and name the nets that join them
 (`doc/blocks.rst`).
 
@@ -60,6 +60,7 @@ descriptions place devices and cells in rows and name the nets that join them
 | `adapt`      | middle gates of one leg from its electrode and the taps            |
 | `leg`        | one H-bridge leg: `stack_p4`, `stack_n4` and `adapt` placed and routed |
 | `ladder`     | four equal rppd segments, each half over its own NWell tied to its upper end |
+| `tapgen`     | taps T1 to T3 from the ladder through push-pull followers, VL from VDDH, decoupling between adjacent levels |
 
 ## 4 Make Targets
 
@@ -77,6 +78,8 @@ descriptions place devices and cells in rows and name the nets that join them
 | `bench`   | stack on-resistance and CPU-time benches on the extracted netlists  |
 | `legwells`| the leg's forced and ramp benches at tt with well junctions, on the schematic |
 | `legcpu`  | CPU time of one period and of two pulse pairs on the extracted H-bridge, tap charge |
+| `legorder`| both edge orders at every corner on the extracted leg, outside the sign-off |
+| `crossings`| the `tapgen` bench at the design document's corner crossings, on the extracted `tapgen` |
 | `review`  | the stand-in decks of the design review (ngspice, tt)               |
 | `signoff` | `signoff run signoff/stimdrv.toml`                                  |
 | `test`    | pytest                                                              |
@@ -88,8 +91,8 @@ The documents in `doc/` are listed below.
 | document             | contents                                                    |
 |----------------------|-------------------------------------------------------------|
 | `cells.rst`          | construction, ports, areas and current density of the cells |
-| `blocks.rst`         | composition of blocks, strap widths, the layouts of adapt and leg |
-| `benches.rst`        | stack on-resistance, headroom, CPU time, and the leg benches on the extracted leg |
+| `blocks.rst`         | composition of blocks, strap widths, the layouts of adapt, leg, ladder and tapgen |
+| `benches.rst`        | stack on-resistance, headroom, CPU time, the leg benches and the tapgen bench on extracted netlists |
 | `design_review.rst`  | every review finding with its fix, coverage and state       |
 | `wells.rst`          | the isolated-well check and the well junction netlists      |
 | `kitlvs.rst`         | the kit's KLayout LVS, its pass line and the pins it compares |
