@@ -1,0 +1,41 @@
+legidle post case, one kit PMOS in tapgen and in each leg
+* ----------------------------------------------------------------------------
+* run.sp    run deck of the synthetic legidle post script runs
+* ----------------------------------------------------------------------------
+
+.param vcc = 12.0
+
+.subckt tapgen vcc vddh t1 t2 t3 vl gnd
+xp  t2  t2   t3   t3   sg13_hv_pmos w=1u l=0.4u ng=1
+.ends tapgen
+
+.subckt leg vcc t1 t2 t3 gp1 gn1 el snk gnd
+xp  b   gp1  vcc  vcc  sg13_hv_pmos w=1u l=0.4u ng=1
+.ends leg
+
+vcc   vcc   0  {vcc}
+vvdh  vddh  0  3.3
+xtg   vcc vddh t1 t2 t3 vl 0 tapgen
+
+vt1a  t1  t1a  0
+vt2a  t2  t2a  0
+vt3a  t3  t3a  0
+vt1b  t1  t1b  0
+vt2b  t2  t2b  0
+vt3b  t3  t3b  0
+
+rgpa  gpa  vcc  500
+rgna  gna  0    500
+rgpb  gpb  vcc  500
+rgnb  gnb  0    500
+rsnk  snk  0    100meg
+xla   vcc t1a t2a t3a gpa gna ea snk 0 leg
+xlb   vcc t1b t2b t3b gpb gnb eb snk 0 leg
+
+.nodeset v(xla.b) = 9
+
+.control
+op
+.endc
+
+.end

@@ -1,0 +1,294 @@
+# ----------------------------------------------------------------------------
+# test_legidle_post.py    legidle bench post script
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cases.rawfile import raw_text
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "legidle"
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("legidle_post", ROOT / "benches" / "legidle" / "post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load_post()
+
+VCC       = 12.0
+STRESS    = 3.0        # V across every device of run.sp at rest
+TAP_ERROR = 0.006      # V of every tap above k x VCC / 4
+CURRENT   = 1e-9       # A through every tap source
+REST_EA   = 11.99      # V of EA in the rest run
+TIME_LINE = "Total elapsed time (seconds) = 199.76 \n"
+SOURCES   = ("vt1a", "vt2a", "vt3a", "vt1b", "vt2b", "vt3b")
+FIGURE    = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def figures(text):
+    return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(text)}
+
+
+def limits():
+    """Largest value of each legidle figure that its row lets pass."""
+    config = tomllib.loads((ROOT / "signoff" / "stimdrv.toml").read_text())
+    return {row["figure"].split(".", 1)[1]: row["max"] for row in config["spec"]
+            if row["figure"].startswith("legidle.")}
+
+
+# ============================================================================
+# Run folders
+# ============================================================================
+
+def scale(run):
+    """EA of every point of a sweep or hold, the time of every point of the rest run."""
+    if run == "up":
+        return np.linspace(0.0, 12.0, 241)
+    if run == "down":
+        return np.linspace(12.0, 0.0, 241)
+    if run == "rest":
+        return np.linspace(0.0, 500e-6, 501)
+    return np.array([float(run.split("_")[1])])
+
+
+def run_vectors(run, edits):
+    """Vectors of one run, with edits {(run, vector): [(point, value), ...]} applied."""
+    points = scale(run)
+    count = len(points)
+    vectors = {
+        "v(vcc)":   np.full(count, VCC),
+        "v(t1)":    np.full(count, VCC / 4 + TAP_ERROR),
+        "v(t2)":    np.full(count, VCC / 2 + TAP_ERROR),
+        "v(t3)":    np.full(count, 3 * VCC / 4 + TAP_ERROR),
+        "v(xla.b)": np.full(count, VCC - STRESS),
+        "v(xlb.b)": np.full(count, VCC - STRESS),
+        "v(gpa)":   np.full(count, VCC),
+        "v(gpb)":   np.full(count, VCC),
+        "v(ea)":    np.full(count, REST_EA) if run == "rest" else points.copy(),
+    }
+    vectors.update({f"i({source})": np.full(count, CURRENT) for source in SOURCES})
+    for (name, vector), changes in edits.items():
+        if name == run:
+            for point, value in changes:
+                vectors[vector][point] = value
+    return points, vectors
+
+
+def run_folder(tmp_path, edits=None):
+    """A sign-off run folder: run.sp, run.log and every raw file of the bench."""
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "run.sp").write_text((CASES / "run.sp").read_text())
+    (folder / "run.log").write_text("ngspice batch run\n" + TIME_LINE)
+    for run in post.RUNS:
+        (folder / f"legidle_{run}.raw").write_text(raw_text(*run_vectors(run, edits or {})))
+    return folder
+
+
+def rewrite(folder, run, change):
+    """One raw file again, its vectors passed through change first."""
+    points, vectors = run_vectors(run, {})
+    change(vectors)
+    (folder / f"legidle_{run}.raw").write_text(raw_text(points, vectors))
+
+
+def run_post(monkeypatch, capsys, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def passes(monkeypatch, capsys, folder):
+    code, out, errors = run_post(monkeypatch, capsys, folder)
+    assert code == 0, errors
+    return out.splitlines(), figures(out)
+
+
+def fails(result, pattern):
+    code, out, errors = result
+    assert code == 2, out + errors
+    assert out == ""
+    assert errors.startswith("post: ") and re.search(pattern, errors), errors
+
+
+# ============================================================================
+# Figures of a quiet run
+# ============================================================================
+
+def test_every_figure(tmp_path, monkeypatch, capsys):
+    lines, values = passes(monkeypatch, capsys, run_folder(tmp_path))
+    assert values == pytest.approx({
+        "stress_v":       STRESS,
+        "tap_error_v":    TAP_ERROR,
+        "tap_current_ua": CURRENT * 1e6,
+        "ngspice_s":      199.76,
+    }, rel=1e-9)
+    assert "stress worst: xla.xp g-d in legidle_up.raw at EA = 0 V" in lines
+
+
+def test_every_run_is_expected():
+    assert post.RAWS == ["legidle_up.raw", "legidle_down.raw",
+                         "legidle_op_8_intended.raw", "legidle_op_8_latched.raw",
+                         "legidle_op_9_intended.raw", "legidle_op_9_latched.raw",
+                         "legidle_op_10_intended.raw", "legidle_op_10_latched.raw",
+                         "legidle_op_11_intended.raw", "legidle_op_11_latched.raw",
+                         "legidle_rest.raw"]
+
+
+# ============================================================================
+# Limits of the rows
+# ============================================================================
+
+# figure, run, vector, point, value set, figure printed
+LIMIT_CASES = {
+    "stress past":    ("stress_v",       "op_9_latched", "v(xla.b)", 0,   VCC - 3.301,             3.301),
+    "stress inside":  ("stress_v",       "op_9_latched", "v(xla.b)", 0,   VCC - 3.299,             3.299),
+    "error past":     ("tap_error_v",    "down",         "v(t3)",    100, 3 * VCC / 4 + 0.101,     0.101),
+    "error inside":   ("tap_error_v",    "down",         "v(t3)",    100, 3 * VCC / 4 - 0.099,     0.099),
+    "current past":   ("tap_current_ua", "rest",         "i(vt2a)",  250, 1.01e-6,                 1.01),
+    "current inside": ("tap_current_ua", "rest",         "i(vt2a)",  250, -0.99e-6,                0.99),
+}
+
+
+def test_rows_hold_the_limits():
+    assert limits() == {"stress_v": 3.3, "tap_error_v": 0.1, "tap_current_ua": 1.0}
+
+
+@pytest.mark.parametrize("case", sorted(LIMIT_CASES))
+def test_figure_on_its_side_of_the_limit(tmp_path, monkeypatch, capsys, case):
+    figure, run, vector, point, value, printed = LIMIT_CASES[case]
+    _, values = passes(monkeypatch, capsys, run_folder(tmp_path, {(run, vector): [(point, value)]}))
+    assert values[figure] == pytest.approx(printed, rel=1e-9)
+    assert (values[figure] > limits()[figure]) == case.endswith("past")
+
+
+# ============================================================================
+# Greatest over runs, devices, taps and sources
+# ============================================================================
+
+@pytest.mark.parametrize("first, second", [(3.6, 3.5), (3.5, 3.6)])
+def test_stress_names_its_run(tmp_path, monkeypatch, capsys, first, second):
+    edits = {("up", "v(xla.b)"): [(190, VCC - first)], ("rest", "v(xlb.b)"): [(250, VCC - second)]}
+    lines, values = passes(monkeypatch, capsys, run_folder(tmp_path, edits))
+    assert values["stress_v"] == pytest.approx(3.6, rel=1e-9)
+    expected = ("stress worst: xla.xp g-d in legidle_up.raw at EA = 9.5 V" if first > second
+                else "stress worst: xlb.xp g-d in legidle_rest.raw at 250 us")
+    assert expected in lines
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.15), (0.15, 0.2)])
+def test_tap_error_names_its_tap(tmp_path, monkeypatch, capsys, first, second):
+    edits = {("op_10_latched", "v(t1)"): [(0, VCC / 4 - first)],
+             ("op_10_latched", "v(t3)"): [(0, 3 * VCC / 4 + second)]}
+    lines, values = passes(monkeypatch, capsys, run_folder(tmp_path, edits))
+    assert values["tap_error_v"] == pytest.approx(0.2, rel=1e-9)
+    tap = "t1" if first > second else "t3"
+    assert f"tap error worst: {tap} in legidle_op_10_latched.raw at EA = 10 V" in lines
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.25), (0.25, 0.3)])
+def test_tap_error_names_its_run(tmp_path, monkeypatch, capsys, first, second):
+    edits = {("op_8_intended", "v(t2)"): [(0, VCC / 2 + first)], ("down", "v(t2)"): [(40, VCC / 2 + second)]}
+    lines, values = passes(monkeypatch, capsys, run_folder(tmp_path, edits))
+    assert values["tap_error_v"] == pytest.approx(0.3, rel=1e-9)
+    expected = ("tap error worst: t2 in legidle_op_8_intended.raw at EA = 8 V" if first > second
+                else "tap error worst: t2 in legidle_down.raw at EA = 10 V")
+    assert expected in lines
+
+
+def test_tap_error_follows_vcc(tmp_path, monkeypatch, capsys):
+    # VCC 0.4 V low at one point with the taps where they were
+    edits = {("rest", "v(vcc)"): [(100, VCC - 0.4)]}
+    lines, values = passes(monkeypatch, capsys, run_folder(tmp_path, edits))
+    assert values["tap_error_v"] == pytest.approx(0.3 + TAP_ERROR, rel=1e-9)
+    assert "tap error worst: t3 in legidle_rest.raw at 100 us" in lines
+
+
+@pytest.mark.parametrize("first, second", [(-76e-6, 70e-6), (70e-6, -76e-6)])
+def test_tap_current_names_its_source_and_run(tmp_path, monkeypatch, capsys, first, second):
+    edits = {("up", "i(vt3a)"): [(200, first)], ("op_11_latched", "i(vt1b)"): [(0, second)]}
+    lines, values = passes(monkeypatch, capsys, run_folder(tmp_path, edits))
+    assert values["tap_current_ua"] == pytest.approx(76.0, rel=1e-9)
+    expected = ("tap current worst: vt3a in legidle_up.raw at EA = 10 V" if abs(first) > abs(second)
+                else "tap current worst: vt1b in legidle_op_11_latched.raw at EA = 11 V")
+    assert expected in lines
+
+
+# ============================================================================
+# Input errors
+# ============================================================================
+
+@pytest.mark.parametrize("name", ["legidle_up.raw", "legidle_op_10_latched.raw", "legidle_rest.raw"])
+def test_missing_raw_fails(tmp_path, monkeypatch, capsys, name):
+    folder = run_folder(tmp_path)
+    (folder / name).unlink()
+    fails(run_post(monkeypatch, capsys, folder),
+          rf"no raw file {re.escape(name)} in .*; the bench writes legidle_up\.raw, .*legidle_rest\.raw")
+
+
+@pytest.mark.parametrize("name", ["run.sp", "run.log"])
+def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
+    folder = run_folder(tmp_path)
+    (folder / name).unlink()
+    fails(run_post(monkeypatch, capsys, folder), re.escape(name))
+
+
+def test_log_without_time_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").write_text("ngspice batch run\n")
+    fails(run_post(monkeypatch, capsys, folder), r"no run time line")
+
+
+@pytest.mark.parametrize("run, vector, pattern", [
+    ("op_9_latched", "v(t1)", r"legidle_op_9_latched\.raw has no vector t1"),
+    ("rest", "v(vcc)", r"legidle_rest\.raw: plot 1 lacks node vcc"),
+    ("down", "i(vt3b)", r"plot legidle_down\.raw has no current of vt3b"),
+    ("up", "v(xlb.b)", r"legidle_up\.raw: plot 1 lacks node xlb\.b"),
+])
+def test_raw_without_vector_fails(tmp_path, monkeypatch, capsys, run, vector, pattern):
+    folder = run_folder(tmp_path)
+    rewrite(folder, run, lambda vectors: vectors.pop(vector))
+    fails(run_post(monkeypatch, capsys, folder), pattern)
+
+
+@pytest.mark.parametrize("old, new, pattern", [
+    ("No. Points: 241", "No. Points: 24x", r"'no\. points' of plot 1 is '24x'"),
+    ("No. Points: 241", "No. Points: 242", r"plot 1 is truncated after 241 of 242 points"),
+    ("\nVariables:\n", "\nVariable list:\n", r"cannot read header line '\\t0\\ttime\\ttime'"),
+    ("\t1.200000000000000e+01\n", "\t1.2000000000000.00e+01\n", r"holds a value that is not a number"),
+])
+def test_garbled_raw_fails(tmp_path, monkeypatch, capsys, old, new, pattern):
+    folder = run_folder(tmp_path)
+    path = folder / "legidle_down.raw"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    fails(run_post(monkeypatch, capsys, folder), rf"legidle_down\.raw.*{pattern}")
+
+
+def test_raw_with_two_plots_fails(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path)
+    path = folder / "legidle_op_8_latched.raw"
+    path.write_text(path.read_text() * 2)
+    fails(run_post(monkeypatch, capsys, folder), r"legidle_op_8_latched\.raw: 2 plots, one expected")
+
+
+@pytest.mark.parametrize("run, vector, value, pattern", [
+    ("up", "v(t1)", np.nan, r"legidle_up\.raw: vector t1 holds a value that is not finite"),
+    ("op_11_intended", "v(xla.b)", np.inf, r"legidle_op_11_intended\.raw: plot 1 holds a value that is not finite"),
+    ("rest", "i(vt2b)", -np.inf, r"legidle_rest\.raw: current of vt2b holds a value that is not finite"),
+])
+def test_value_not_finite_fails(tmp_path, monkeypatch, capsys, run, vector, value, pattern):
+    folder = run_folder(tmp_path, {(run, vector): [(0, value)]})
+    fails(run_post(monkeypatch, capsys, folder), pattern)
