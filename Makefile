@@ -36,11 +36,11 @@ build/netlist/leg.spice: xschem/stack_p4.sch xschem/stack_n4.sch xschem/adapt.sc
 build/netlist/tapgen.spice: xschem/ladder.sch xschem/ladder.sym
 
 # The leg with the junctions of its wells: drawn for the stacks, planned for
-# adapt, whose electrode-side tub passes 9.9 V.
+# adapt, whose wells on EL, P34 and G12 pass 9.9 V.
 sim: netlist wells
 	$(PYTHON) -m genstack junctions build/netlist/leg.spice leg \
 	    --drawn build/wells/stack_n4.wells.spice --drawn build/wells/stack_p4.wells.spice \
-	    --planned adapt --high EL --out build/sim/leg.spice
+	    --planned adapt --high EL --high P34 --high G12 --out build/sim/leg.spice
 
 gds: netlist
 	$(PYTHON) -m genstack build $(CELLS)

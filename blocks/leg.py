@@ -18,8 +18,8 @@ BLOCK = Composed(
     cell="leg",
     rows=[["N"], ["A"], ["P:MX"]],
     channels=[
-        ["GN1", "T1", "CN", "B"],
-        ["T2", "T3", "P23", "CP", "B", "GP1"],
+        ["GN1", "T1", "CN", "N34", "B"],
+        ["T2", "T3", "P34", "P23", "CP", "B", "GP1"],
     ],
     left=["B"],
     right=["EL"],
@@ -36,8 +36,10 @@ BLOCK = Composed(
         "CN":  Net(("N.G3", "A.CN"), SIGNAL),
         "B":   Net(("P.G4", "N.G4", "A.B"), SIGNAL),
         "P23": Net(("P.p23", "A.P23"), SIGNAL),
+        "P34": Net(("P.p34", "A.P34"), SIGNAL),
+        "N34": Net(("N.n34", "A.N34"), SIGNAL),
         "GND": Net(("N.GND", "A.GND", "P.GND"), TIE, pin="W"),
     },
-    reach={"P.p23": "S"},
+    reach={"P.p23": "S", "P.p34": "S", "N.n34": "N"},
     substrate="GND",
 )

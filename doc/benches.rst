@@ -261,10 +261,17 @@ on the schematic netlists when no extracted ones exist.
 ``leg`` joins ``stack_p4``, ``stack_n4`` and ``adapt``. N4 and P4 share one
 gate node B, N3 takes CN and P3 takes CP, and the gates of N2 and P2 sit on T1
 and T3. ``adapt`` holds B at min(T3, max(EL, T1)), CN at min(T2, max(EL, T1))
-and CP at max(T2, min(EL, T3)), within about one threshold in the middle of
-the range and at the taps at both ends. Every device of ``adapt`` stays within
-3 V of its neighbours, because no node of it is ever tied straight to a tap
-that lies 6 V away. Its devices are listed below.
+and CP at max(T2, min(EL, T3)).
+
+B follows the electrode through the stack nodes next to it. Once the
+electrode rises a threshold above B, P4 conducts, P34 follows the electrode,
+and MG1 and MG2 raise B up to a threshold below CP, while MC raises CP from T3
+as P23 rises. Once the electrode falls a threshold below B, N4 conducts, N34
+follows it, and MH1 and MH2 lower B down to a threshold above CN, while the
+replica R1 to R4 lowers CN to T1 through MD. MA joins B to CP above T2 and MB
+joins it to CN below T2. MF returns CP to T2 and ME returns CN to T2 only
+after B has moved, so neither holds B against the electrode. Its devices are
+listed below.
 
 =======  ======  ==========================  ========================================
 device   kind    W / L (µm), fingers          function
@@ -275,14 +282,22 @@ MC       NMOS    20 / 0.6, 2                 CP to T3 once P23 of the PMOS stack
 MD       PMOS    20 / 0.5, 2                 CN to T1 once R23 of the replica falls
 ME       NMOS    10 / 0.6, 1                 CN to T2 while B is high
 MF       PMOS    10 / 0.5, 1                 CP to T2 while B is low
+MG1      PMOS    10 / 0.5, 1                 P34 on to G12 while the electrode is above B
+MG2      NMOS    10 / 0.6, 1                 raises B from G12, up to a threshold below CP
+MH1      NMOS    10 / 0.6, 1                 N34 on to H12 while the electrode is below B
+MH2      PMOS    10 / 0.5, 1                 lowers B from H12, down to a threshold above CN
 R1..R4   NMOS    10 / 0.6, 1 each            an always-off stack from EL to GND
 =======  ======  ==========================  ========================================
 
 The replica R1 to R4 is a small stack with R1 held off, so its node R23 sits at
 min(EL, CN) whether or not the real NMOS stack conducts. The real stack's own
 node cannot serve, because it falls as soon as the stack carries current.
-``adapt`` draws no current from VCC, and in IDLE it draws none from the taps
-beyond leakage.
+``adapt`` draws no current from VCC. In the idle runs of ``legidle`` (Section
+4.7) B departs from min(T3, max(EL, T1)) by at most 0.23 V to 0.63 V, by
+corner, while the electrode ramps, the taps stay within 6.4 mV of
+k x VCC / 4, and each leg draws at most 6.3 nA from any tap. The same runs
+put up to 3.61 V on the replica's R1 and R3 and, at one corner each, 3.37 V
+and 3.50 V on two stack devices.
 
 4.2 Benches
 -----------
@@ -306,11 +321,13 @@ bench          runs
 ``legforced``  every switch off, EA forced from 0 V to 12 V and back in 1 µs each
 ``legramp``    VCC from 0 V to 12 V in 10 µs and 100 µs, VL before and after VCC
 ``legsnk``     SNK swept under the conducting NMOS stack with EL at 2.09 V
+``legidle``    two idle legs on the extracted ``tapgen``, EA ramped from 0 V to 12 V and
+               back, and the H-bridge at rest (Section 4.7)
 ``period``     one whole 500 µs period at code 6, order B, thesis load
 ``pulse``      one cathodic and anodic pulse pair from a discharged pair, codes 6 and 1
 =============  ==========================================================================
 
-In the sign-off every bench but ``legsnk`` is a command of
+In the sign-off every bench but ``legsnk`` and ``legidle`` is a command of
 ``benches/leg/run.py``, and ``legorder`` runs only outside it. The runner
 writes the deck with the sign-off's corner header and the extracted ``leg``, adds a save
 of every device terminal of the run (about 770 nodes, where a save of all
@@ -367,25 +384,26 @@ the start of the cathodic phase to the start of the discharge, thesis load.
 =========  ==========  ==========  ===========  ===========  ===========  ===========
 corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A  dQ code 6 B
 =========  ==========  ==========  ===========  ===========  ===========  ===========
-tt         6.139 V     6.383 V     28.28 pC     -0.70 pC     21.54 pC     -5.90 pC
-ss_cold    8.155 V     8.136 V     31.34 pC     3.70 pC      28.46 pC     -2.30 pC
-ff_hot     5.801 V     6.245 V     28.98 pC     -0.89 pC     18.08 pC     -9.29 pC
-sf         5.908 V     6.309 V     27.95 pC     -0.85 pC     20.30 pC     -4.09 pC
-fs         6.751 V     6.788 V     29.37 pC     0.15 pC      23.48 pC     -5.98 pC
+tt         5.934 V     6.181 V     18.09 pC     -11.36 pC    21.99 pC     -5.94 pC
+ss_cold    6.322 V     6.321 V     19.30 pC     -8.89 pC     27.99 pC     -2.75 pC
+ff_hot     5.680 V     5.982 V     19.63 pC     -10.77 pC    18.59 pC     -10.16 pC
+sf         5.782 V     6.145 V     17.86 pC     -11.40 pC    20.78 pC     -5.58 pC
+fs         6.182 V     6.240 V     18.88 pC     -10.83 pC    23.70 pC     -6.08 pC
 =========  ==========  ==========  ===========  ===========  ===========  ===========
 
-Order B stays chosen. Its dQ is 3.7 pC or less at code 1 and 2.3 pC to 9.3 pC
-at code 6, against 18 pC to 31 pC for order A, which lifts the sink electrode
-to VCC through Cdl before the current starts, as review case T2 predicted.
-The schematic gave the same ranking (orders A and B at 19 pC to 30 pC and
-9.8 pC or less). Neither order keeps every device within 3.3 V (Section 4.5).
+Order B stays chosen. Its dQ is 8.9 pC to 11.4 pC in magnitude at code 1 and
+2.8 pC to 10.2 pC at code 6, against 17.9 pC to 28.0 pC for order A, which
+lifts the sink electrode to VCC through Cdl before the current starts, as
+review case T2 predicted. Neither order keeps every device within 3.3 V
+(Section 4.5).
 
-The table comes from the sign-off run of 2026-12-20, when ``legorder`` was
-part of the sign-off. Once order B was chosen, its runs of ``legorder`` moved
-into ``legstress``, and the comparison of both orders runs only outside the
+The table comes from the commands of ``make legorder``, run on 2026-12-21 for
+the five corners side by side, on the extracted leg of the commit that last
+changed this section. Once order B was chosen, its runs of ``legorder`` moved into
+``legstress``, and the comparison of both orders runs only outside the
 sign-off, which saves about 21 minutes of CPU time in each CI run. The dQ
-figures of ``legstress`` on 2026-12-21 agree with the column of order B above
-within 0.02 pC.
+figures of ``legstress`` in the sign-off run of the same day agree with the
+column of order B above within 0.03 pC.
 
 4.4 Results
 -----------
@@ -396,26 +414,22 @@ the extracted leg.
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-legstress stress       3.3 V      6.378 V    8.205 V    6.245 V    6.310 V    6.797 V
-legforced stress       3.3 V      3.385 V    3.300 V    3.464 V    3.385 V    3.401 V
-legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.000 V    3.000 V
-electrode excursion    0.3 V      0.455 V    0.511 V    0.397 V    0.468 V    0.441 V
+legstress stress       3.3 V      6.182 V    6.375 V    5.964 V    6.145 V    6.297 V
+legforced stress       3.3 V      3.382 V    4.407 V    3.461 V    3.381 V    3.398 V
+legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.008 V    3.000 V
+electrode excursion    0.3 V      0.455 V    0.511 V    0.396 V    0.468 V    0.441 V
 SNK ceiling            1.1 V min  1.582 V    1.575 V    1.591 V    1.554 V    1.610 V
-edge step              0.5 ns     0.122 ns   0.150 ns   0.143 ns   0.126 ns   0.124 ns
+edge step              0.5 ns     0.122 ns   0.127 ns   0.144 ns   0.114 ns   0.129 ns
 forced step            0.5 ns     0.500 ns   0.500 ns   0.500 ns   0.500 ns   0.500 ns
 =====================  =========  =========  =========  =========  =========  =========
 
-At code 6 into the thesis load the PMOS stack drops 0.21 V (sf) to 0.26 V
+At code 6 into the thesis load the PMOS stack drops 0.22 V (sf) to 0.26 V
 (ss_cold) at mid-phase. EB minus SNK reads 1.33 V to 1.63 V, because the ideal
 sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
-current. ``ngspice_s`` per corner was 795 s to 839 s for ``legstress``,
-168 s to 217 s for ``legforced``, 120 s to 127 s for ``legramp`` and 23 s to
-25 s for ``tapgen``, with six cores of the machine shared between the corners
-and benches while other jobs ran on the remaining two. The spec group took
-16.7 minutes of wall time and 91 minutes of CPU time. Holding the truncation error to trtol 1 raised the
-largest stress at tt from 6.270 V to 6.383 V against the same run at the
-default, because the steps around the drive edges shrink from 0.16 ns to
-0.12 ns.
+current. ``ngspice_s`` per corner was 705 s to 762 s for ``legstress``,
+129 s to 172 s for ``legforced``, 99 s to 126 s for ``legramp`` and 19 s to
+22 s for ``tapgen``, in a sign-off run that shared the machine with other
+simulations.
 
 4.5 Misses
 ----------
@@ -427,14 +441,21 @@ and every case below stands in the pending row ``genstack:cell:leg:stress``.
 ============================  ======================  ================================================
 case                          worst                   device, time and cause
 ============================  ======================  ================================================
-source stack turns on         8.20 V (ss_cold)        P3 of the source leg, gate to drain, 200 ns after
-                                                      the phase edge: P1 lifts P12 and P23 by 7 V in
-                                                      0.3 ns, P3's gate charge lifts CP from 6 V to
-                                                      about 11 V, and P34 still rests at 3 V (findings L1
-                                                      and L2)
-replica node R12              3.385 V (tt), 3.46 V    R1 of the idle leg's replica, drain to gate,
+source stack turns on         6.37 V (ss_cold)        P3 of the source leg, source to drain, 200 ns
+                                                      after the phase edge: P1 lifts P12 and P23 by 5 V
+                                                      in 0.5 ns while P34 still rests near 3 V, and P3's
+                                                      gate charge lifts CP to 10 V (findings L1 and L2)
+replica node R12              3.38 V (tt), 3.46 V     R1 of the idle leg's replica, drain to source,
                               (ff_hot)                while its electrode sits at 12 V: only leakage
                                                       sets R12 (finding L3)
+replica node R12, idle leg    3.61 V (tt)             R1 of the replica, drain to gate, while the
+                                                      electrode ramps at 2.4 V/ms in ``legidle``: R12
+                                                      rises with the electrode faster than leakage
+                                                      returns it (finding L3)
+forced, operating point       4.41 V (ss_cold)        P1 of the forced leg, gate to drain, at 0 s: the
+                                                      off PMOS stack's nodes rest on femtoamperes at
+                                                      -20 °C, and ngspice's operating point, reached
+                                                      only by gmin stepping, leaves P12 at 7.59 V
 electrode excursion           0.51 V (ss_cold)        the sink electrode at the anodic start, lifted by
                                                       the charge on Cdl (review case T1)
 forced, with junctions (tt)   4.15 V                  R1 of the replica, drain to gate at 2.0 µs, on
@@ -443,19 +464,23 @@ forced, with junctions (tt)   4.15 V                  R1 of the replica, drain t
 ============================  ======================  ================================================
 
 With the junctions, ``legramp`` gives 3.097 V (P1, gate to drain) against
-3.000 V without them (``make legwells`` on 2026-12-20, the commit that last
+3.000 V without them (``make legwells`` on 2026-12-21, the commit that last
 changed this section). Only one leg is forced in ``legforced``; the other
 electrode is held at 0 V, and its leg, which would only repeat the forced
 leg's starting state, is left out to halve the run time.
 
+A copy of ``legforced.sp`` with ngspice's current tolerance at 1 fA
+(``.option abstol = 1e-15``), run through ``benches/leg/run.py`` on the
+extracted leg at ss_cold on 2026-12-21, starts with P12 at 9.20 V and gives
+3.31 V (P4, source to drain, at 0 s), so the 4.41 V of the sign-off run is the
+operating point's and not the leg's.
+
 The first miss is the leg study's finding L1 (``doc/design_review.rst``). A
 stack that conducts while its electrode sits at the far rail puts the
 threshold-plus-overdrive VGS(I) of its devices on top of the 3.0 V level,
-because ``adapt`` holds the gates at the taps there. On the extracted leg the
-source stack's turn-on is worse than on the schematic (5.93 V at ss_cold),
-because the gate nets reach ``adapt`` through the wiring of the channel and
-its clamps cannot hold CP against the coupling of P3's 40 fingers (finding
-L2).
+because ``adapt`` holds the gates at the taps there. The gate nets reach
+``adapt`` through the wiring of the channel, and its clamps cannot hold CP
+against the coupling of P3's 40 fingers (finding L2).
 
 
 4.6 Simulation Time and Tap Charge
@@ -551,6 +576,67 @@ run, two runs at a time on an 8-core machine that carried no sign-off run. The c
 The same commands ran on ``build/netlist/leg.spice`` for the schematic, and
 ``period.sp`` at ss_cold and ff_hot once each. The operating point came from a
 copy of ``pulse.sp`` whose control block holds ``op`` alone.
+
+4.7 Idle Legs on the Tap Generator
+----------------------------------
+
+``benches/legidle/legidle.sp`` places two idle legs on the extracted
+``tapgen`` with the thesis load between their electrodes, VCC and VDDH from
+ideal sources, and a 0 V source in every tap lead of each leg. Each leg has
+GP1 on VCC and GN1 on GND through 500 Ω and SNK 100 MΩ to GND. Both runs
+start with VCC at 0 V and raise it to 12 V in 10 µs. The runs are listed
+below.
+
+======  ======================================================================
+run     what it does
+======  ======================================================================
+ramp    EA from 0 V to 12 V in 5 ms from 50 µs, 0.5 ms at 12 V and back to 0 V
+        in 5 ms, EB held at 0 V, both through 1 mΩ
+rest    both electrodes floating (1e18 Ω), 550 µs
+======  ======================================================================
+
+The electrode moves by a slow transient rather than by a DC sweep, and no run
+starts from an operating point at 12 V. At ss_cold every operating point of
+the two extracted legs on ``tapgen`` converged only through ngspice's
+transient op and kept microamperes that a DC solution does not carry, and DC
+sweeps fell back to stepping at some points and landed on false states of the
+off stacks' inner nodes. ``benches/legidle/post.py`` measures every device
+terminal of both runs. It judges the taps from 50 µs on, once VCC has
+settled, and prints the largest distance of leg A's B from
+min(T3, max(EA, T1)) in the ramp run.
+
+The figures of the extracted cells at every corner are given below. They come
+from ``signoff sim signoff/stimdrv.toml legidle`` on 2026-12-21, on the cells of
+the commit that last changed this section.
+
+=====================  =========  =========  =========  =========  =========  =========
+figure                 limit      tt         ss_cold    ff_hot     sf         fs
+=====================  =========  =========  =========  =========  =========  =========
+stress                 3.3 V      3.610 V    3.529 V    3.123 V    3.608 V    3.599 V
+tap error              0.1 V      6.11 mV    5.86 mV    6.43 mV    5.96 mV    6.27 mV
+tap current            1 µA       5.99 nA    5.82 nA    6.28 nA    6.09 nA    5.90 nA
+B from its target      none       0.418 V    0.609 V    0.230 V    0.635 V    0.351 V
+``ngspice_s``          none       80.2 s     77.1 s     76.3 s     80.8 s     73.5 s
+=====================  =========  =========  =========  =========  =========  =========
+
+The taps stand above k x VCC / 4 by the offset of ``tapgen`` itself (Section
+5.2), and the legs add less than 0.3 mV to it. The largest tap current flows
+from T3 into leg A while its electrode sits near 12 V. B departs most from its
+target as the electrode passes T2 plus a few hundred millivolts, where MA and
+MB both turn off. The stress row misses at four corners. The worst device is
+R1 of leg A's replica every time (Section 4.5), and the next ones are listed
+below.
+
+=========  ==============================  =========================================
+corner     device and pair                 where
+=========  ==============================  =========================================
+tt, sf     R3 of the replica, drain to     EA at 12 V: R34 rises with the electrode
+           gate, 3.46 V and 3.44 V         as R12 does (finding L3)
+fs         P2 of leg A, gate to drain,     end of the fall: P23 of the off stack is
+           3.50 V                          left 0.5 V below CP
+ss_cold    P4 of leg A, well to source,    11.9 µs, as VCC reaches 12 V with EA
+           3.37 V                          held at 0 V
+=========  ==============================  =========================================
 
 5 Tap Generator
 ===============

@@ -116,11 +116,13 @@ the schematic left unplaced each stop the build as well.
 4 adapt
 =======
 
-``adapt`` places its ten devices in one row under one channel of nine
-tracks. MC, MD, MF and MB are mirrored so that their drains face left, which
-lets four pairs of neighbours share an exit (CN, T2, CP and B), and the replica
-R1 to R4 is chained like a stack. R4's tub sits on the electrode and is the
-only well with a PWell:block ring. A p-tap ring on GND closes the cell.
+``adapt`` places its fourteen devices in one row under one channel of eleven
+tracks. MC, MD, MF, MB, MG2 and MH1 are mirrored so that their drains face
+left, which lets seven pairs of neighbours share an exit (G12, B, H12, CN, T2,
+CP and B), and the replica R1 to R4 is chained like a stack. The wells that
+pass 9.9 V have PWell:block rings: R4's tub on the electrode, MG1's NWell on
+P34 and the NWell ring of MG2's tub on G12. A p-tap ring on GND closes the
+cell.
 
 ======  ======  =====================================
 pin     side    reached from
@@ -128,26 +130,28 @@ pin     side    reached from
 EL      east    the drain exit of R4
 T2 T3   north   their tracks
 CP P23  north   their tracks
+P34     north   its track
 T1 CN   south   their tracks, over the row of devices
-B       south   its track, over the row of devices
+B N34   south   their tracks, over the row of devices
 GND     west    the substrate ring
 ======  ======  =====================================
 
-The cell is 95.6 µm by 29.4 µm, 2813.5 µm² (``signoff run``, 2026-12-20).
+The cell is 133.0 µm by 31.4 µm, 4178.9 µm² (``signoff run``, 2026-12-21).
 
 5 leg
 =====
 
 ``leg`` stacks ``stack_n4`` with its gates up, ``adapt``, and ``stack_p4``
 mirrored so that its gates face down. The channel below ``adapt`` holds GN1,
-T1, CN and B, and the one above it T2, T3, P23, CP, B and GP1. B runs between
-the two channels on a spine at the left, and the electrode joins the three
-cells on a spine at the right. P23 is taken from the link between P2 and P3 by
-a vertical strap over the source stack. A p-tap ring on GND closes the leg, and
-the ring of every cell is strapped to it at the left.
+T1, CN, N34 and B, and the one above it T2, T3, P34, P23, CP, B and GP1. B
+runs between the two channels on a spine at the left, and the electrode joins
+the three cells on a spine at the right. P23 and P34 are taken from the links
+between the devices of the source stack, and N34 from the link between N3 and
+N4, each by a vertical strap over its stack. A p-tap ring on GND closes the
+leg, and the ring of every cell is strapped to it at the left.
 
-The leg is 180.9 µm by 82.6 µm, 14933 µm² (``signoff run``, 2026-12-20), of
-which the three cells take 8389 µm². The row of ``adapt`` is the narrowest, so
+The leg is 180.9 µm by 86.6 µm, 15656 µm² (``signoff run``, 2026-12-21), of
+which the three cells take 9754 µm². The row of ``adapt`` is the narrowest, so
 most of the rest lies beside it.
 
 Both blocks pass the kit's DRC deck and the LVS and extraction of

@@ -61,9 +61,9 @@ NWell to NWell, PMOS wells with block rings  5.60 µm     NBL.c, PWB ring
 
 The cells of the library are listed below. Sizes come from the schematic
 netlists. The areas are the ``area_um2`` figures of
-``signoff run signoff/stimdrv.toml`` on 2026-12-20 (the run of the commit
-that added this file, and for ``adapt`` and ``leg`` the run of the commit that
-laid them out).
+``signoff run signoff/stimdrv.toml``, on 2026-12-20 in the run of the commit
+that added this file, and for ``adapt`` and ``leg`` on 2026-12-21 in the run of
+the commit that last changed them.
 
 ==============  ==========================================  ===================  ============
 cell            devices (W / L, fingers)                    ports                area (µm²)
@@ -75,9 +75,9 @@ cell            devices (W / L, fingers)                    ports               
                                                             n23 n34 EL GND
 ``stack_p4``    P1 to P4 hv PMOS 400 / 0.5 µm, 40 each      VCC G1 to G4 p12     3224.5
                                                             p23 p34 EL GND
-``adapt``       MA to MF hv MOS 20 and 10 / 0.5 and 0.6     EL T1 T2 T3 P23 B    2813.5
-                µm, replica R1 to R4 hv NMOS 10 / 0.6 µm    CN CP GND
-``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1     14933
+``adapt``       MA to MH2 hv MOS 20 and 10 / 0.5 and 0.6    EL T1 T2 T3 P23 B    4178.9
+                µm, replica R1 to R4 hv NMOS 10 / 0.6 µm    CN CP P34 N34 GND
+``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1     15656
                                                             GN1 EL SNK GND
 ==============  ==========================================  ===================  ============
 

@@ -431,9 +431,9 @@ their state on the extracted leg at every corner.
 ========  ===================================================  =========================================
 finding   run                                                  state on the extracted leg
 ========  ===================================================  =========================================
-R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (8.20 V, L1 and L2)
+R1        ``legstress``, codes 0 to 7, three loads             run exists, unmet (6.37 V, L1 and L2)
 R2        ``legramp``, ``legforced``                           off stacks rest at 3.00 V a device
-R3        ``legforced``                                        3.30 V to 3.46 V, unmet on the replica's
+R3        ``legforced``, ``legidle``                           3.38 V to 3.61 V, unmet on the replica's
                                                                R1 (finding L3)
 R5        ``legstress`` with 0.5 ns drives                     unmet at the source turn-on (L1, L2)
 R6        ``legramp``, 10 µs and 100 µs, VL early and late     met, 3.00 V at every corner
@@ -520,6 +520,12 @@ on 2026-12-20).
        time of ``lsh``, and weigh it against the area row.
      - ``benches/review/l4_tap_droop.sp``, the droop run of the
        ``tapgen`` bench (Section 5)
+   * - L5
+     - Idle leg on ``tapgen``: MF held CP on T2 against MC, so B stayed low
+       above 7 V, with 70 µA between taps.
+     - blocks row 3
+     - MG1 to MH2 move B with the electrode through P34 and N34.
+     - ``legidle``
 
 5 Tap Generator
 ===============

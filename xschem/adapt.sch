@@ -141,5 +141,57 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=CN sim_pinnumber=7}
 C {lab_pin.sym} -400 240 0 1 {name=l47 sig_type=std_logic lab=CN}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=CP sim_pinnumber=8}
 C {lab_pin.sym} -400 280 0 1 {name=l48 sig_type=std_logic lab=CP}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=GND sim_pinnumber=9}
-C {lab_pin.sym} -400 320 0 1 {name=l49 sig_type=std_logic lab=GND}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=P34 sim_pinnumber=9}
+C {lab_pin.sym} -400 320 0 1 {name=l49 sig_type=std_logic lab=P34}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=N34 sim_pinnumber=10}
+C {lab_pin.sym} -400 360 0 1 {name=l66 sig_type=std_logic lab=N34}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=GND sim_pinnumber=11}
+C {lab_pin.sym} -400 400 0 1 {name=l67 sig_type=std_logic lab=GND}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MG1
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 470 0 0 {name=l50 sig_type=std_logic lab=P34}
+C {lab_pin.sym} -20 500 0 0 {name=l51 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 530 0 0 {name=l52 sig_type=std_logic lab=G12}
+C {lab_pin.sym} 20 500 0 0 {name=l53 sig_type=std_logic lab=P34}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MG2
+l=0.6u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 470 0 0 {name=l54 sig_type=std_logic lab=G12}
+C {lab_pin.sym} 280 500 0 0 {name=l55 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 320 530 0 0 {name=l56 sig_type=std_logic lab=B}
+C {lab_pin.sym} 320 500 0 0 {name=l57 sig_type=std_logic lab=B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 500 0 0 {name=MH1
+l=0.6u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 470 0 0 {name=l58 sig_type=std_logic lab=H12}
+C {lab_pin.sym} 580 500 0 0 {name=l59 sig_type=std_logic lab=B}
+C {lab_pin.sym} 620 530 0 0 {name=l60 sig_type=std_logic lab=N34}
+C {lab_pin.sym} 620 500 0 0 {name=l61 sig_type=std_logic lab=N34}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MH2
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 470 0 0 {name=l62 sig_type=std_logic lab=B}
+C {lab_pin.sym} 880 500 0 0 {name=l63 sig_type=std_logic lab=CN}
+C {lab_pin.sym} 920 530 0 0 {name=l64 sig_type=std_logic lab=H12}
+C {lab_pin.sym} 920 500 0 0 {name=l65 sig_type=std_logic lab=B}

@@ -3,14 +3,15 @@ legidle post case, one kit PMOS in tapgen and in each leg
 * run.sp    run deck of the synthetic legidle post script runs
 * ----------------------------------------------------------------------------
 
-.param vcc = 12.0
+.param vcc    = 12.0
+.param t_move = 50u
 
 .subckt tapgen vcc vddh t1 t2 t3 vl gnd
 xp  t2  t2   t3   t3   sg13_hv_pmos w=1u l=0.4u ng=1
 .ends tapgen
 
 .subckt leg vcc t1 t2 t3 gp1 gn1 el snk gnd
-xp  b   gp1  vcc  vcc  sg13_hv_pmos w=1u l=0.4u ng=1
+xp  st  gp1  vcc  vcc  sg13_hv_pmos w=1u l=0.4u ng=1
 .ends leg
 
 vcc   vcc   0  {vcc}
