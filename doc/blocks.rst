@@ -219,8 +219,9 @@ VL comes from VDDH through MP, which mirrors the diode MD eight times. M1 has
 its source on VL and its gate on the ladder node P1, so it compares VL with the
 ladder node N1 through a device of the same current density as P1. MB, a
 mirror of D0, sinks M1's bias at X. When VL rises, M1 takes more of MB's
-current, MD and MP carry less, and VL falls back. VP holds VL low while VCC,
-and with it the ladder, is missing. VL stays above 2.9 V up to about 10 µA
+current, MD and MP carry less, and VL falls back. VP holds VL below its
+regulated level, though not at GND, while VCC, and with it the ladder, is
+missing. VL stays above 2.9 V up to about 10 µA
 of load at tt, and it collapses near 21 µA, eight times MB's current (one DC
 sweep of the schematic).
 

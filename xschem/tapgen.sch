@@ -8,7 +8,7 @@ T {tapgen   taps T1 T2 T3 of VCC and the logic rail VL} -160 -300 0 0 0.4 0.4 {}
 T {the ladder's four segments in series, joined through a diode pair at each tap node} -160 -250 0 0 0.25 0.25 {layer=8}
 T {D0 and P4 close the string, so the four intervals stay equal} -160 -220 0 0 0.25 0.25 {layer=8}
 T {each follower lies between the levels beside its tap} -160 -190 0 0 0.25 0.25 {layer=8}
-T {VL: MD and MP mirror 1:8, M1 senses VL against P1, MB mirrors D0, VP holds VL low without VCC} -160 -160 0 0 0.25 0.25 {layer=8}
+T {VL: MD and MP mirror 1:8, M1 senses VL against P1, MB mirrors D0, VP holds VL below its level without VCC} -160 -160 0 0 0.25 0.25 {layer=8}
 T {decoupling only between adjacent levels, PMOS in inversion with the well on the upper one} -160 -130 0 0 0.25 0.25 {layer=8}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC sim_pinnumber=1}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VDDH sim_pinnumber=2}
