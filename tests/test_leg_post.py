@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases import postrun
+from cases.postrun import fails, figures
 from cases.rawfile import raw_text
 from genstack.checks import stress
 
@@ -65,11 +67,6 @@ PEAK_TIME = 48.75e-6   # a coarse point, clear of every edge window
 WELL_TIME = 1.25e-6
 MID_TIME  = 35e-6      # t_cat + MID_PHASE
 LOG_LINE  = "Total elapsed time (seconds) = 1.25 \n"
-FIGURE    = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def figures(text):
-    return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(text)}
 
 
 def write_deck(tmp_path, text, name="run.sp"):
@@ -169,18 +166,7 @@ def run_folder(tmp_path, runs, log=LOG_LINE):
 
 
 def run_post(monkeypatch, capsys, folder, *arguments):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.delenv("SIGNOFF_VCC", raising=False)
-    code = post.main(list(arguments))
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
-def fails(result, pattern):
-    code, out, errors = result
-    assert code == 2, out + errors
-    assert out == ""
-    assert errors.startswith("post: ") and re.search(pattern, errors), errors
+    return postrun.run_post(post, monkeypatch, capsys, folder, *arguments)
 
 
 # ============================================================================

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases import postrun
+from cases.postrun import fails, figures
 from cases.rawfile import raw_text
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -34,11 +36,6 @@ T_MOVE    = 50e-6      # s, .param t_move of run.sp
 RUNS      = ("ramp", "rest")
 TIME_LINE = "Total elapsed time (seconds) = 199.76 \n"
 SOURCES   = ("vt1a", "vt2a", "vt3a", "vt1b", "vt2b", "vt3b")
-FIGURE    = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def figures(text):
-    return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(text)}
 
 
 def limits():
@@ -113,23 +110,13 @@ def rewrite(folder, run, change):
 
 
 def run_post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = post.main([])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
+    return postrun.run_post(post, monkeypatch, capsys, folder)
 
 
 def passes(monkeypatch, capsys, folder):
     code, out, errors = run_post(monkeypatch, capsys, folder)
     assert code == 0, errors
     return out.splitlines(), figures(out)
-
-
-def fails(result, pattern):
-    code, out, errors = result
-    assert code == 2, out + errors
-    assert out == ""
-    assert errors.startswith("post: ") and re.search(pattern, errors), errors
 
 
 # ============================================================================

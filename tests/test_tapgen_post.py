@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases import postrun
+from cases.postrun import fails, figures
 from cases.rawfile import raw_text
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -39,7 +41,6 @@ VDDH        = 3.3
 REST        = {"t1": 3.0, "t2": 6.0, "t3": 9.0, "vl": 3.0}
 RAMPS       = ("ramp_10_early", "ramp_10_late", "ramp_100_early", "ramp_100_late")
 TIME_LINE   = "Total elapsed time (seconds) = 11.425 \n"
-FIGURE      = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 LOGGED = {
     "t1_err_v":      0.0059,
@@ -51,10 +52,6 @@ LOGGED = {
     "vl_load_min_v": 2.953,
     "vl_load_max_v": 2.994,
 }
-
-
-def figures(text):
-    return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(text)}
 
 
 # ============================================================================
@@ -154,23 +151,13 @@ def edit(path, old, new):
 
 
 def run_post(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = post.main([])
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
+    return postrun.run_post(post, monkeypatch, capsys, folder)
 
 
 def passes(monkeypatch, capsys, folder):
     code, out, errors = run_post(monkeypatch, capsys, folder)
     assert code == 0, errors
     return out, figures(out)
-
-
-def fails(result, pattern):
-    code, out, errors = result
-    assert code == 2, out + errors
-    assert out == ""
-    assert errors.startswith("post: ") and re.search(pattern, errors), errors
 
 
 # ============================================================================

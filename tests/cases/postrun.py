@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# postrun.py    a bench post script run in a test
+# ----------------------------------------------------------------------------
+
+import re
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def figures(text):
+    return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(text)}
+
+
+def run_post(post, monkeypatch, capsys, folder, *arguments):
+    """Exit code, output and errors of post.main in the run folder, outside the sign-off."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.delenv("SIGNOFF_VCC", raising=False)
+    code = post.main(list(arguments))
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def fails(result, pattern):
+    code, out, errors = result
+    assert code == 2, out + errors
+    assert out == ""
+    assert errors.startswith("post: ") and re.search(pattern, errors), errors
