@@ -473,7 +473,8 @@ A copy of ``legforced.sp`` with ngspice's current tolerance at 1 fA
 (``.option abstol = 1e-15``), run through ``benches/leg/run.py`` on the
 extracted leg at ss_cold on 2026-12-21, starts with P12 at 9.20 V and gives
 3.31 V (P4, source to drain, at 0 s), so the 4.41 V of the sign-off run is the
-operating point's and not the leg's.
+operating point's and not the leg's. It moves with each extraction: a whole
+``.ci/run`` of the same day gave 4.24 V there.
 
 The first miss is the leg study's finding L1 (``doc/design_review.rst``). A
 stack that conducts while its electrode sits at the far rail puts the
