@@ -6,9 +6,9 @@ from genstack.block import Composed, Net
 
 # The sink stack at the bottom with its gates up, adapt above it, and the
 # source stack on top, mirrored so that its gates face down. Each channel holds
-# the gate nets of the stack beside it; B, which drives N4 and P4, runs up a
-# spine on the left. The electrode joins the three cells on a spine on the
-# right. A p-tap ring on GND closes the leg, and the ring of every cell is
+# the gate nets of the stack beside it and the stack links that adapt reads
+# (N34 below, P23 and P34 above); B, which drives N4 and P4, runs up a spine on
+# the left. The electrode joins the three cells on a spine on the right. A p-tap ring on GND closes the leg, and the ring of every cell is
 # strapped to it on the left.
 ELECTRODE = 3.5    # mA, the electrode, supply and SNK nets (the specification's 3 mA at code 6 with margin)
 SIGNAL = 1.0       # mA, gate nets and taps, whose average current is far below this
