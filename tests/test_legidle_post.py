@@ -2,7 +2,6 @@
 # test_legidle_post.py    legidle bench post script
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import re
 import tomllib
 from pathlib import Path
@@ -18,14 +17,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "legidle"
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("legidle_post", ROOT / "benches" / "legidle" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = postrun.load_post("legidle")
 
 VCC       = 12.0
 STRESS    = 3.0        # V across every device of run.sp at rest

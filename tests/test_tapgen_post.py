@@ -2,7 +2,6 @@
 # test_tapgen_post.py    tapgen bench post script
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -18,14 +17,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "tapgen"
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("tapgen_post", ROOT / "benches" / "tapgen" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = postrun.load_post("tapgen")
 
 T_EDGE      = 20e-6      # s, .param t_edge of run.sp
 T_VL        = 60e-6      # s, .param t_vl of run.sp

@@ -2,9 +2,21 @@
 # postrun.py    a bench post script run in a test
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import re
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def load_post(bench):
+    """The post script of benches/BENCH as a module."""
+    spec = importlib.util.spec_from_file_location(f"{bench}_post", BENCHES / bench / "post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def figures(text):

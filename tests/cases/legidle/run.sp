@@ -33,8 +33,6 @@ rsnk  snk  0    100meg
 xla   vcc t1a t2a t3a gpa gna ea snk 0 leg
 xlb   vcc t1b t2b t3b gpb gnb eb snk 0 leg
 
-.nodeset v(xla.b) = 9
-
 .control
 op
 .endc
