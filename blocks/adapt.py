@@ -19,7 +19,7 @@ TIE = 0.3
 BLOCK = Composed(
     cell="adapt",
     rows=[ROW],
-    channels=[["T3", "P34", "P23", "T2", "CP", "B", "CN", "R23", "T1", "N34", "GND"]],
+    channels=[["T3", "P34", "P23", "T2", "CP", "B", "CN", "R23", "T1", "R34", "GND"]],
     nets={
         "EL":  Net(("R4.d",), SIGNAL, pin="E"),
         "T1":  Net(("MD.d", "R2.g"), SIGNAL, pin="S"),
@@ -30,11 +30,10 @@ BLOCK = Composed(
         "CN":  Net(("MB.s", "MD.s", "ME.s", "R3.g", "MH2.g"), SIGNAL, pin="S"),
         "CP":  Net(("MA.s", "MC.s", "MF.s", "MG2.g"), SIGNAL, pin="N"),
         "P34": Net(("MG1.s",), SIGNAL, pin="N"),
-        "N34": Net(("MH1.s",), SIGNAL, pin="S"),
         "GND": Net(("R1.s", "R1.g"), TIE, pin="W"),
         "R12": Net(("R1.d", "R2.s"), SIGNAL),
         "R23": Net(("MD.g", "R2.d", "R3.s"), SIGNAL),
-        "R34": Net(("R3.d", "R4.s"), SIGNAL),
+        "R34": Net(("R3.d", "R4.s", "MH1.s"), SIGNAL),
         "G12": Net(("MG1.d", "MG2.d"), SIGNAL),
         "H12": Net(("MH1.d", "MH2.d"), SIGNAL),
     },

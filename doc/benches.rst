@@ -263,15 +263,15 @@ gate node B, N3 takes CN and P3 takes CP, and the gates of N2 and P2 sit on T1
 and T3. ``adapt`` holds B at min(T3, max(EL, T1)), CN at min(T2, max(EL, T1))
 and CP at max(T2, min(EL, T3)).
 
-B follows the electrode through the stack nodes next to it. Once the
-electrode rises a threshold above B, P4 conducts, P34 follows the electrode,
-and MG1 and MG2 raise B up to a threshold below CP, while MC raises CP from T3
-as P23 rises. Once the electrode falls a threshold below B, N4 conducts, N34
-follows it, and MH1 and MH2 lower B down to a threshold above CN, while the
-replica R1 to R4 lowers CN to T1 through MD. MA joins B to CP above T2 and MB
-joins it to CN below T2. MF returns CP to T2 and ME returns CN to T2 only
-after B has moved, so neither holds B against the electrode. Its devices are
-listed below.
+B follows the electrode through P34 of the PMOS stack and R34 of the
+replica. Once the electrode rises a threshold above B, P4 conducts, P34
+follows the electrode, and MG1 and MG2 raise B up to a threshold below CP,
+while MC raises CP from T3 as P23 rises. Once the electrode falls a threshold
+below B, R4 conducts, R34 follows it, and MH1 and MH2 lower B down to a
+threshold above CN, while the replica lowers CN to T1 through MD. MA joins B
+to CP above T2 and MB joins it to CN below T2. MF returns CP to T2 and ME
+returns CN to T2 only after B has moved, so neither holds B against the
+electrode. Its devices are listed below.
 
 =======  ======  ==========================  ========================================
 device   kind    W / L (µm), fingers          function
@@ -284,20 +284,49 @@ ME       NMOS    10 / 0.6, 1                 CN to T2 while B is high
 MF       PMOS    10 / 0.5, 1                 CP to T2 while B is low
 MG1      PMOS    10 / 0.5, 1                 P34 on to G12 while the electrode is above B
 MG2      NMOS    10 / 0.6, 1                 raises B from G12, up to a threshold below CP
-MH1      NMOS    10 / 0.6, 1                 N34 on to H12 while the electrode is below B
+MH1      NMOS    10 / 0.6, 1                 R34 on to H12 while the electrode is below B
 MH2      PMOS    10 / 0.5, 1                 lowers B from H12, down to a threshold above CN
 R1..R4   NMOS    10 / 0.6, 1 each            an always-off stack from EL to GND
 =======  ======  ==========================  ========================================
 
 The replica R1 to R4 is a small stack with R1 held off, so its node R23 sits at
-min(EL, CN) whether or not the real NMOS stack conducts. The real stack's own
-node cannot serve, because it falls as soon as the stack carries current.
+min(EL, CN) and R34 at min(EL, B) less a threshold whether or not the real
+NMOS stack conducts. The real stack's own nodes cannot serve, because they
+fall as soon as the stack carries current.
+
+MG1 conducts while P34 stands a threshold above B, that is while the
+electrode does or while the source stack conducts, and MH1 while R34, and
+with it the electrode, stands a threshold below B. MG2 conducts while CP
+stands a threshold above B, and MH2 while CN stands a threshold below it. A
+pair moves B only while both of its devices conduct. The table below gives
+the four devices in each state of the electrode.
+
+=========================================================  =====  =====  =====  =====
+electrode and gate levels                                  MG1    MG2    MH1    MH2
+=========================================================  =====  =====  =====  =====
+above T3, B and CP at T3, CN at T2 (idle, source or sink)  on     off    off    on
+between T2 and T3, B and CP on it, CN at T2                off    off    off    on
+between T1 and T2, B and CN on it, CP at T2                off    on     off    off
+below T1, B and CN at T1, CP at T2                         off    on     on     off
+rising a threshold above B                                 on     on     off    either
+falling a threshold below B                                off    either on     on
+=========================================================  =====  =====  =====  =====
+
+Within a threshold of T2, MH2 or MG2 conducts only weakly, and so does MH1
+within a threshold of T1. In every state that outlasts an edge, at most one
+device of each pair conducts, so neither pair carries current from a tap into
+a stack, whichever stack conducts. When MH1 read N34 of the NMOS stack, a sink
+leg that conducted with its electrode above T2 had N34 one VGS below B, and
+with MH2 on, T3 fed 11 µA to 64 µA into the stack through the pair (Section
+4.8).
+
 ``adapt`` draws no current from VCC. In the idle runs of ``legidle`` (Section
-4.7) B departs from min(T3, max(EL, T1)) by at most 0.23 V to 0.63 V, by
-corner, while the electrode ramps, the taps stay within 6.4 mV of
+4.7) B departs from min(T3, max(EL, T1)) by at most 0.24 V to 0.67 V, by
+corner, while the electrode ramps, the taps stay within 6.5 mV of
 k x VCC / 4, and each leg draws at most 6.3 nA from any tap. The same runs
-put up to 3.61 V on the replica's R1 and R3 and, at one corner each, 3.37 V
-and 3.50 V on two stack devices.
+put up to 3.61 V on the replica's R1 and up to 3.50 V on stack devices. In
+the pulse pairs of ``legphase`` (Section 4.8) each leg draws at most 24 nA
+from any tap, and the replica's R1 sees up to 3.53 V.
 
 4.2 Benches
 -----------
@@ -323,18 +352,21 @@ bench          runs
 ``legsnk``     SNK swept under the conducting NMOS stack with EL at 2.09 V
 ``legidle``    two idle legs on the extracted ``tapgen``, EA ramped from 0 V to 12 V and
                back, and the H-bridge at rest (Section 4.7)
+``legphase``   two legs on the extracted ``tapgen`` through one pulse pair at each of
+               codes 1 to 3 (Section 4.8)
 ``period``     one whole 500 µs period at code 6, order B, thesis load
 ``pulse``      one cathodic and anodic pulse pair from a discharged pair, codes 6 and 1
 =============  ==========================================================================
 
-In the sign-off every bench but ``legsnk`` and ``legidle`` is a command of
-``benches/leg/run.py``, and ``legorder`` runs only outside it. The runner
-writes the deck with the sign-off's corner header and the extracted ``leg``, adds a save
-of every device terminal of the run (about 770 nodes, where a save of all
-nodes would add the seven internal nodes of each of the 508 MOS), copies the
-kit's ``.spiceinit`` beside it, runs ngspice on one thread and then the post
-script. The same runner takes a netlist and a corner of its own outside the
-sign-off (``make legwells``, ``make legcpu``, ``make legorder``).
+In the sign-off every bench but ``legsnk``, ``legidle`` and ``legphase`` is a
+command of ``benches/leg/run.py``, and ``legorder`` runs only outside it. The
+runner writes the deck with the sign-off's corner header and the extracted
+``leg``, adds a save of every device terminal of the run (about 770 nodes,
+where a save of all nodes would add the seven internal nodes of each of the
+508 MOS), copies the kit's ``.spiceinit`` beside it, runs ngspice on one
+thread and then the post script. The same runner takes a netlist and a corner
+of its own outside the sign-off (``make legwells``, ``make legcpu``, ``make
+legorder``).
 
 ``benches/leg/post.py`` runs the device-stress measurement on every raw file
 and prints the worst pair per run and per drive edge, the electrode excursion
@@ -384,64 +416,75 @@ the start of the cathodic phase to the start of the discharge, thesis load.
 =========  ==========  ==========  ===========  ===========  ===========  ===========
 corner     stress A    stress B    dQ code 1 A  dQ code 1 B  dQ code 6 A  dQ code 6 B
 =========  ==========  ==========  ===========  ===========  ===========  ===========
-tt         5.934 V     6.181 V     18.09 pC     -11.36 pC    21.99 pC     -5.94 pC
-ss_cold    6.322 V     6.321 V     19.30 pC     -8.89 pC     27.99 pC     -2.75 pC
-ff_hot     5.680 V     5.982 V     19.63 pC     -10.77 pC    18.59 pC     -10.16 pC
-sf         5.782 V     6.145 V     17.86 pC     -11.40 pC    20.78 pC     -5.58 pC
-fs         6.182 V     6.240 V     18.88 pC     -10.83 pC    23.70 pC     -6.08 pC
+tt         5.935 V     6.201 V     28.77 pC     -0.78 pC     22.03 pC     -6.13 pC
+ss_cold    6.326 V     6.324 V     30.88 pC     2.73 pC      28.00 pC     -2.77 pC
+ff_hot     5.680 V     5.962 V     29.54 pC     -0.94 pC     18.61 pC     -10.20 pC
+sf         5.781 V     6.155 V     28.48 pC     -0.87 pC     20.84 pC     -5.67 pC
+fs         6.181 V     6.234 V     29.60 pC     -0.17 pC     23.73 pC     -6.06 pC
 =========  ==========  ==========  ===========  ===========  ===========  ===========
 
-Order B stays chosen. Its dQ is 8.9 pC to 11.4 pC in magnitude at code 1 and
-2.8 pC to 10.2 pC at code 6, against 17.9 pC to 28.0 pC for order A, which
+Order B stays chosen. Its dQ is 2.7 pC or less in magnitude at code 1 and
+2.8 pC to 10.2 pC at code 6, against 18.6 pC to 30.9 pC for order A, which
 lifts the sink electrode to VCC through Cdl before the current starts, as
 review case T2 predicted. Neither order keeps every device within 3.3 V
-(Section 4.5).
+(Section 4.5). While MH1 read N34 (Section 4.8), order B's dQ at code 1 was
+-8.9 pC to -11.4 pC and order A's 17.9 pC to 19.6 pC.
 
 The table comes from the commands of ``make legorder``, run on 2026-12-21 for
 the five corners side by side, on the extracted leg of the commit that last
 changed this section. Once order B was chosen, its runs of ``legorder`` moved into
 ``legstress``, and the comparison of both orders runs only outside the
 sign-off, which saves about 21 minutes of CPU time in each CI run. The dQ
-figures of ``legstress`` in the sign-off run of the same day agree with the
-column of order B above within 0.03 pC.
+figures of ``legstress`` in the sign-off run of the same day (Section 4.4), on
+another extraction of the same cells, agree with the columns of order B above
+within 0.01 pC at code 1 and 0.05 pC at code 6.
 
 4.4 Results
 -----------
 
 The figures of the leg's own rows are listed below, each at every corner, on
-the extracted leg.
+the extracted leg. They come from ``signoff run signoff/stimdrv.toml`` on
+2026-12-21, on the cells of the commit that last changed this section.
 
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-legstress stress       3.3 V      6.182 V    6.375 V    5.964 V    6.145 V    6.297 V
-legforced stress       3.3 V      3.382 V    4.407 V    3.461 V    3.381 V    3.398 V
-legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.008 V    3.000 V
+legstress stress       3.3 V      6.200 V    6.536 V    5.962 V    6.155 V    6.289 V
+legforced stress       3.3 V      3.381 V    4.368 V    3.462 V    3.379 V    3.395 V
+legramp stress         3.3 V      3.000 V    3.000 V    3.000 V    3.003 V    3.000 V
 electrode excursion    0.3 V      0.455 V    0.511 V    0.396 V    0.468 V    0.441 V
 SNK ceiling            1.1 V min  1.582 V    1.575 V    1.591 V    1.554 V    1.610 V
-edge step              0.5 ns     0.122 ns   0.127 ns   0.144 ns   0.114 ns   0.129 ns
+edge step              0.5 ns     0.122 ns   0.125 ns   0.143 ns   0.115 ns   0.124 ns
 forced step            0.5 ns     0.500 ns   0.500 ns   0.500 ns   0.500 ns   0.500 ns
 =====================  =========  =========  =========  =========  =========  =========
 
 At code 6 into the thesis load the PMOS stack drops 0.22 V (sf) to 0.26 V
 (ss_cold) at mid-phase. EB minus SNK reads 1.33 V to 1.63 V, because the ideal
 sink takes exactly 3 mA at any SNK, so SNK rises until N1 alone sets the
-current. ``ngspice_s`` per corner was 705 s to 762 s for ``legstress``,
-129 s to 172 s for ``legforced``, 99 s to 126 s for ``legramp`` and 19 s to
-22 s for ``tapgen``, in a sign-off run that shared the machine with other
-simulations.
+current. ``ngspice_s`` per corner was 252 s to 265 s for ``legstress``,
+53 s to 61 s for ``legforced``, 9 s to 11 s for ``legramp`` and 8 s to 9 s for
+``tapgen``, in the same run, which ran the five corners of every bench side by
+side on an 8-core machine. ``legramp`` takes steps of at most a hundredth of
+each VCC ramp. Against steps of a thousandth, run through ``benches/leg/run.py``
+on one extraction at every corner on 2026-12-21, every figure agreed within
+0.03 mV and the runs took 3.5 times as long. The stress at the source stack's
+turn-on at ss_cold moves with the extraction: ``make legorder`` read 6.324 V on
+the extraction of ``make extract`` of the same cells (Section 4.3).
 
 4.5 Misses
 ----------
 
 The cases past their limits are listed below. The leg's rows are stretch rows
 of ``signoff/stimdrv.toml``, because the locked pending list takes no new row,
-and every case below stands in the pending row ``genstack:cell:leg:stress``.
+and the cases of ``legstress``, ``legforced`` and ``make legwells`` stand in
+the pending row ``genstack:cell:leg:stress``. Those of ``legidle`` and
+``legphase`` stand in ``stimdrv:spec:leg_idle_stress`` and
+``stimdrv:spec:leg_phase_stress``.
 
 ============================  ======================  ================================================
 case                          worst                   device, time and cause
 ============================  ======================  ================================================
-source stack turns on         6.37 V (ss_cold)        P3 of the source leg, source to drain, 200 ns
+source stack turns on         6.54 V (ss_cold)        P3 of the source leg, source to drain, 200 ns
                                                       after the phase edge: P1 lifts P12 and P23 by 5 V
                                                       in 0.5 ns while P34 still rests near 3 V, and P3's
                                                       gate charge lifts CP to 10 V (findings L1 and L2)
@@ -452,13 +495,17 @@ replica node R12, idle leg    3.61 V (tt)             R1 of the replica, drain t
                                                       electrode ramps at 2.4 V/ms in ``legidle``: R12
                                                       rises with the electrode faster than leakage
                                                       returns it (finding L3)
-forced, operating point       4.41 V (ss_cold)        P1 of the forced leg, gate to drain, at 0 s: the
+replica node R12, sink leg    3.53 V (ff_hot)         R1 of the replica, drain to gate, in the leg
+                                                      that sinks in the anodic phase of ``legphase``:
+                                                      R12 keeps what it gained while the electrode
+                                                      rose to 12 V as the source (finding L3)
+forced, operating point       4.37 V (ss_cold)        P1 of the forced leg, gate to drain, at 0 s: the
                                                       off PMOS stack's nodes rest on femtoamperes at
                                                       -20 °C, and ngspice's operating point, reached
                                                       only by gmin stepping, leaves P12 at 7.59 V
 electrode excursion           0.51 V (ss_cold)        the sink electrode at the anodic start, lifted by
                                                       the charge on Cdl (review case T1)
-forced, with junctions (tt)   4.15 V                  R1 of the replica, drain to gate at 2.0 µs, on
+forced, with junctions (tt)   4.12 V                  R1 of the replica, drain to gate at 2.0 µs, on
                                                       the schematic: the junction of R2's tub couples
                                                       R12 up with the electrode (finding L3)
 ============================  ======================  ================================================
@@ -472,9 +519,9 @@ leg's starting state, is left out to halve the run time.
 A copy of ``legforced.sp`` with ngspice's current tolerance at 1 fA
 (``.option abstol = 1e-15``), run through ``benches/leg/run.py`` on the
 extracted leg at ss_cold on 2026-12-21, starts with P12 at 9.20 V and gives
-3.31 V (P4, source to drain, at 0 s), so the 4.41 V of the sign-off run is the
-operating point's and not the leg's. It moves with each extraction: a whole
-``.ci/run`` of the same day gave 4.24 V there.
+3.31 V (P4, source to drain, at 0 s), so the 4.37 V of the sign-off run is the
+operating point's and not the leg's. It moves with each extraction: other runs
+of the same day gave 4.22 V to 4.41 V there.
 
 The first miss is the leg study's finding L1 (``doc/design_review.rst``). A
 stack that conducts while its electrode sits at the far rail puts the
@@ -549,23 +596,29 @@ magnitude of that current. A negative charge is supplied by the tap.
 ===========  ==========  ==========  ==========  ==============
 figure       tt          ss_cold     ff_hot      tt, schematic
 ===========  ==========  ==========  ==========  ==============
-T1 charge    -6.32 pC    -4.93 pC    -6.18 pC    -7.36 pC
-T2 charge    2.38 pC     2.79 pC     2.24 pC     1.99 pC
-T3 charge    4.03 pC     10.46 pC    3.89 pC     5.50 pC
-T1 peak      16.76 mA    15.70 mA    17.38 mA    16.52 mA
-T2 peak      6.05 mA     6.48 mA     6.22 mA     6.64 mA
-T3 peak      9.13 mA     19.13 mA    8.56 mA     10.36 mA
+T1 charge    -6.06 pC    -5.30 pC    -5.62 pC    -7.32 pC
+T2 charge    2.15 pC     2.84 pC     2.09 pC     1.86 pC
+T3 charge    3.13 pC     7.65 pC     3.05 pC     4.41 pC
+T1 peak      15.83 mA    15.25 mA    16.36 mA    15.79 mA
+T2 peak      5.86 mA     6.86 mA     6.03 mA     6.67 mA
+T3 peak      9.23 mA     19.08 mA    8.33 mA     10.17 mA
 ===========  ==========  ==========  ==========  ==============
 
 Every peak falls 200 ns after a phase start, when the source stack turns on.
-At ss_cold T3 takes in 10.5 pC, and in the same run CP and B are driven above
+At ss_cold T3 takes in 7.7 pC, and in the same run CP and B are driven above
 T3 at the source stack's turn-on (finding L2). On the extracted leg
-``pulse.sp`` gives dQ of -5.89 pC at code 6 and -0.69 pC at code 1, against
--5.35 pC and -0.71 pC on the schematic.
+``pulse.sp`` gives dQ of -6.13 pC at code 6 and -0.78 pC at code 1, against
+-5.47 pC and -0.71 pC on the schematic. Before MG1 to MH2 were added, the leg
+gave -5.89 pC and -0.69 pC, and T1 to T3 took -6.32 pC, 2.38 pC and 4.03 pC
+at tt.
 
-The figures of this section come from runs of 2026-12-20 on the benches of
-the commit that last changed this section, with ngspice-45 and one thread per
-run, two runs at a time on an 8-core machine that carried no sign-off run. The commands are these, each with a run folder of its own.
+The CPU times come from runs of 2026-12-20, on the leg before MG1 to MH2 were
+added, with ngspice-45 and one thread per run, two runs at a time on an 8-core
+machine that carried no sign-off run. The tap charges and dQ come from runs of
+2026-12-21 on the extracted leg of the commit that last changed this section.
+Those runs shared the machine with up to ten other simulations, so their CPU
+times are not given. The commands are these, each with a run folder of its
+own.
 
 .. code-block:: sh
 
@@ -601,23 +654,29 @@ starts from an operating point at 12 V. At ss_cold every operating point of
 the two extracted legs on ``tapgen`` converged only through ngspice's
 transient op and kept microamperes that a DC solution does not carry, and DC
 sweeps fell back to stepping at some points and landed on false states of the
-off stacks' inner nodes. ``benches/legidle/post.py`` measures every device
-terminal of both runs. It judges the taps from 50 µs on, once VCC has
-settled, and prints the largest distance of leg A's B from
-min(T3, max(EA, T1)) in the ramp run.
+off stacks' inner nodes. The ramp run takes steps of at most 20 µs (48 mV of
+EA) and the rest run of at most 5 µs, with ngspice's own sparse solver and
+trtol 1. Against steps of 5 µs and 1 µs with the KLU solver at ngspice's
+default tolerances, on one extraction at tt, ss_cold, ff_hot and fs, the
+stress rose by 0.3 mV to 1.3 mV, the tap figures moved by 0.5 % or less, and
+the runs took about a sixth of the time. At sf the earlier settings stopped
+the ramp run at 2.45 µs with a time step too small at T3.
+``benches/legidle/post.py`` measures every device terminal of both runs. It
+judges the taps from 50 µs on, once VCC has settled, and prints the largest
+distance of leg A's B from min(T3, max(EA, T1)) in the ramp run.
 
 The figures of the extracted cells at every corner are given below. They come
-from ``signoff sim signoff/stimdrv.toml legidle`` on 2026-12-21, on the cells of
-the commit that last changed this section.
+from ``signoff sim signoff/stimdrv.toml legidle`` on 2026-12-21, on the cells
+and the deck of the commit that last changed this section.
 
 =====================  =========  =========  =========  =========  =========  =========
 figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
-stress                 3.3 V      3.610 V    3.529 V    3.123 V    3.608 V    3.599 V
-tap error              0.1 V      6.11 mV    5.86 mV    6.43 mV    5.96 mV    6.27 mV
-tap current            1 µA       5.99 nA    5.82 nA    6.28 nA    6.09 nA    5.90 nA
-B from its target      none       0.418 V    0.609 V    0.230 V    0.635 V    0.351 V
-``ngspice_s``          none       80.2 s     77.1 s     76.3 s     80.8 s     73.5 s
+stress                 3.3 V      3.610 V    3.526 V    3.099 V    3.603 V    3.603 V
+tap error              0.1 V      6.11 mV    5.86 mV    6.43 mV    5.99 mV    6.27 mV
+tap current            1 µA       5.97 nA    5.79 nA    6.26 nA    6.07 nA    5.88 nA
+B from its target      none       0.453 V    0.628 V    0.237 V    0.673 V    0.361 V
+``ngspice_s``          none       12.9 s     13.9 s     11.8 s     13.7 s     13.1 s
 =====================  =========  =========  =========  =========  =========  =========
 
 The taps stand above k x VCC / 4 by the offset of ``tapgen`` itself (Section
@@ -625,19 +684,90 @@ The taps stand above k x VCC / 4 by the offset of ``tapgen`` itself (Section
 from T3 into leg A while its electrode sits near 12 V. B departs most from its
 target as the electrode passes T2 plus a few hundred millivolts, where MA and
 MB both turn off. The stress row misses at four corners. The worst device is
-R1 of leg A's replica every time (Section 4.5), and the next ones are listed
-below.
+R1 of leg A's replica at each of them (Section 4.5), and N1 of leg B, drain to
+gate, at 550 µs of the rest run at ff_hot. The next ones are listed below.
 
 =========  ==============================  =========================================
 corner     device and pair                 where
 =========  ==============================  =========================================
-tt, sf     R3 of the replica, drain to     EA at 12 V: R34 rises with the electrode
-           gate, 3.46 V and 3.44 V         as R12 does (finding L3)
-fs         P2 of leg A, gate to drain,     end of the fall: P23 of the off stack is
-           3.50 V                          left 0.5 V below CP
-ss_cold    P4 of leg A, well to source,    11.9 µs, as VCC reaches 12 V with EA
-           3.37 V                          held at 0 V
+tt, fs     P2 of leg A, gate to drain,     end of the fall: P23 of the off stack is
+           3.44 V and 3.50 V               left about 0.5 V below CP
+ss_cold    P4 of leg B, well to source,    11.5 µs, as VCC reaches 12 V with both
+           3.38 V                          electrodes near 0 V
+sf         N1 of leg A, drain to gate,     EA near 9.4 V: leakage lifts N12 as it
+           3.32 V                          lifts the replica's R12 (finding L3)
 =========  ==============================  =========================================
+
+Before MH1 read R34 of the replica, R3 of the replica came next at tt and sf
+(3.46 V and 3.44 V).
+
+4.8 Conducting Legs on the Tap Generator
+----------------------------------------
+
+``benches/legphase/legphase.sp`` places two legs on the extracted ``tapgen``
+with the thesis load between their electrodes, VCC at 12 V after a 10 µs ramp
+from 0 V, VDDH at 3.3 V, and a 0 V source in every tap lead of each leg. Each
+run rests idle until 40 µs and then drives one cathodic and one anodic phase
+of 10 µs, 2 µs apart, in order B. Each gate of P1 is switched between VCC and
+T3 and each gate of N1 between GND and VL through 500 Ω, whose conductance
+moves in 5 ns, so the gate charge comes from ``tapgen``. An ideal sink of
+code x 0.5 mA at SNK stands in for ``dac3``, with 100 MΩ and 5 pF from SNK to
+GND. The three runs take codes 1, 2 and 3, at which the sink electrode sits
+above T2.
+
+``benches/legphase/post.py`` judges each phase from 4 µs after its start to
+the source stack's turn-off, so the drive edges are left out. It prints the
+largest terminal-pair voltage of any leg or ``tapgen`` device, the largest
+current of any tap of either leg, and the largest distance of the mean
+electrode current from code x 0.5 mA, with a line for each phase. The tap
+current and the current limits are the project's figures: a conducting
+stack's gates take no steady current, and a tenth of the 5 % of row 1 is left
+to the bridge. As a hand check of the current figure, the 100 MΩ at SNK draws
+21.6 nA at the 2.163 V that SNK holds in the cathodic phase of code 1 at tt,
+so the electrode carries 0.0043 % more than the code. The bench prints
+0.0037 % to 0.0041 % for that phase by corner, its worst at every corner, and
+the nanoamperes of the taps make up the rest.
+
+The figures of the mended ``adapt`` and of the ``adapt`` of the previous
+revision, whose MH1 read N34, are given below. The mended leg's figures come
+from ``signoff sim signoff/stimdrv.toml legphase`` on 2026-12-21, on the cells
+and the deck of the commit that last changed this section. The previous
+revision ran the same deck at tt through ngspice, on the leg and ``tapgen``
+that a sign-off run of the same day had extracted before the change.
+
+=====================  =========  =========  =========  =========  =========  =========  ===========
+figure                 limit      tt         ss_cold    ff_hot     sf         fs         previous, tt
+=====================  =========  =========  =========  =========  =========  =========  ===========
+stress                 3.3 V      3.482 V    3.440 V    3.526 V    3.460 V    3.504 V    3.663 V
+tap current            1 µA       20.3 nA    13.8 nA    23.7 nA    21.0 nA    20.4 nA    63.2 µA
+electrode current      0.5 %      0.0040 %   0.0037 %   0.0037 %   0.0040 %   0.0041 %   4.25 %
+lowest T3              none       9.0055 V   9.0054 V   9.0058 V   9.0054 V   9.0057 V   8.337 V
+``ngspice_s``          none       76.6 s     78.0 s     70.5 s     73.1 s     74.3 s
+=====================  =========  =========  =========  =========  =========  =========  ===========
+
+On the previous revision T3 fed 17.5 µA, 42.5 µA and 63.2 µA into the sink
+leg at codes 1, 2 and 3, and the electrode current was 3.5 %, 4.25 % and
+4.2 % low. T3 fell to 8.34 V, and the worst device was a ``tapgen`` device
+between VCC and T3. The mended leg draws at most 24 nA from a tap, T3 stays
+within 6 mV of 9 V, and the current error is the SNK resistor's. The stress
+row misses at every corner on R1 of the replica, drain to gate, in the leg
+that sinks in the anodic phase (3.42 V to 3.53 V), and by less in the other
+(3.29 V to 3.39 V, R1 or R3). That leg's electrode rose to 12 V as the source
+of the cathodic phase, and R12 keeps what it gained then (finding L3).
+
+The options of the deck were chosen on these runs. With the KLU solver of the
+leg benches and ``tapgen`` in the deck, the solver took about 20 iterations
+a point on some extractions of the same cells, with or without the 100 TΩ
+that the leg benches place from every node to GND, and one sign-off run ran
+past 10 minutes at every corner. ngspice's own sparse solver took about 3 on
+each of four extractions and gave the same figures on each within 0.2 mV and
+1 %, so the deck uses it and leaves the 100 TΩ out. Without trtol 1, two of
+the fifteen runs of one sign-off run stopped with a time step too small at T3
+at the sink turn-on (code 2 at tt, code 1 at sf), and trtol 1 carried both.
+In runs with KLU, the 100 pA current tolerance of the leg benches moved the
+stress by 0.2 mV or less at tt and ff_hot against the default 1 pA, and steps
+of 0.1 µs against the deck's 0.2 µs moved the stress by 0.5 mV or less and the
+tap current and the current error by 4 % or less, at 1.4 times the time.
 
 5 Tap Generator
 ===============
@@ -655,13 +785,16 @@ rest                 operating point at VCC = 12 V and VDDH = 3.3 V: each tap ag
                      VL, and the standby current from VCC and from VDDH
 load                 DC sweep of a load on VL from 0 µA to 5 µA
 droop                the leg's tap charge of one period at code 6 on the extracted leg at tt
-                     (6.32 pC from T1, 2.38 pC into T2, 4.03 pC into T3, Section 4.6), each
-                     drawn in one 1 ns triangle at 20 µs, then 3 pC from VL in 1 ns at 60 µs
+                     before MG1 to MH2 were added (6.32 pC from T1, 2.38 pC into T2, 4.03 pC
+                     into T3, Section 4.6), each drawn in one 1 ns triangle at 20 µs, then
+                     3 pC from VL in 1 ns at 60 µs
 ramps                VCC from 0 V to 12 V in 10 µs and in 100 µs, once with VDDH on from the
                      start and once with VDDH ramping in after VCC has settled
 ===================  ===========================================================================
 
-The VL step stands for the gate charge of one N1 switch (200/0.6 µm), which
+The mended leg moves 4 % to 22 % less charge through each tap at tt, so the droop
+run keeps the earlier figures. The VL step stands for the gate charge of one
+N1 switch (200/0.6 µm), which
 takes 1.34 pC to reach 3 V with its drain held at 1 V at tt, doubled for the
 Miller charge and rounded up. ``benches/leg/run.py`` writes the run with a save
 of every device terminal, and ``benches/tapgen/post.py`` prints the figures.

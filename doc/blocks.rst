@@ -132,7 +132,7 @@ T2 T3   north   their tracks
 CP P23  north   their tracks
 P34     north   its track
 T1 CN   south   their tracks, over the row of devices
-B N34   south   their tracks, over the row of devices
+B       south   its track, over the row of devices
 GND     west    the substrate ring
 ======  ======  =====================================
 
@@ -143,14 +143,14 @@ The cell is 133.0 µm by 31.4 µm, 4178.9 µm² (``signoff run``, 2026-12-21).
 
 ``leg`` stacks ``stack_n4`` with its gates up, ``adapt``, and ``stack_p4``
 mirrored so that its gates face down. The channel below ``adapt`` holds GN1,
-T1, CN, N34 and B, and the one above it T2, T3, P34, P23, CP, B and GP1. B
-runs between the two channels on a spine at the left, and the electrode joins
-the three cells on a spine at the right. P23 and P34 are taken from the links
-between the devices of the source stack, and N34 from the link between N3 and
-N4, each by a vertical strap over its stack. A p-tap ring on GND closes the
-leg, and the ring of every cell is strapped to it at the left.
+T1, CN and B, and the one above it T2, T3, P34, P23, CP, B and GP1. B runs
+between the two channels on a spine at the left, and the electrode joins the
+three cells on a spine at the right. P23 and P34 are taken from the links
+between the devices of the source stack, each by a vertical strap over the
+stack. A p-tap ring on GND closes the leg, and the ring of every cell is
+strapped to it at the left.
 
-The leg is 180.9 µm by 86.6 µm, 15656 µm² (``signoff run``, 2026-12-21), of
+The leg is 180.9 µm by 85.6 µm, 15475 µm² (``signoff run``, 2026-12-21), of
 which the three cells take 9754 µm². The row of ``adapt`` is the narrowest, so
 most of the rest lies beside it.
 

@@ -76,8 +76,8 @@ cell            devices (W / L, fingers)                    ports               
 ``stack_p4``    P1 to P4 hv PMOS 400 / 0.5 µm, 40 each      VCC G1 to G4 p12     3224.5
                                                             p23 p34 EL GND
 ``adapt``       MA to MH2 hv MOS 20 and 10 / 0.5 and 0.6    EL T1 T2 T3 P23 B    4178.9
-                µm, replica R1 to R4 hv NMOS 10 / 0.6 µm    CN CP P34 N34 GND
-``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1     15656
+                µm, replica R1 to R4 hv NMOS 10 / 0.6 µm    CN CP P34 GND
+``leg``         ``stack_p4``, ``stack_n4`` and ``adapt``    VCC T1 T2 T3 GP1     15475
                                                             GN1 EL SNK GND
 ==============  ==========================================  ===================  ============
 

@@ -524,8 +524,15 @@ on 2026-12-20).
      - Idle leg on ``tapgen``: MF held CP on T2 against MC, so B stayed low
        above 7 V, with 70 µA between taps.
      - blocks row 3
-     - MG1 to MH2 move B with the electrode through P34 and N34.
+     - MG1 to MH2 move B with the electrode through P34 and R34.
      - ``legidle``
+   * - L6
+     - Sink leg conducting with its electrode above T2: MH1 read N34, one
+       VGS below B, so T3 fed the stack through MH2 and MH1 (11 µA to
+       64 µA), T3 fell to 8.3 V and the current was up to 4.3 % low.
+     - blocks rows 1 and 3
+     - MH1 reads R34 of the replica.
+     - ``legphase``
 
 5 Tap Generator
 ===============

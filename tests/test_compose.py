@@ -330,7 +330,7 @@ def test_kit_netlist_writes_the_cells_first(tmp_path):
     calls = [line for line in lines[lines.index(".subckt leg VCC T1 T2 T3 GP1 GN1 EL SNK GND"):] if line.startswith("X")]
     assert calls == ["XP VCC GP1 T3 CP B P12 P23 P34 EL GND stack_p4",
                      "XN SNK GN1 T1 CN B N12 N23 N34 EL GND stack_n4",
-                     "XA EL T1 T2 T3 P23 B CN CP P34 N34 GND adapt"]
+                     "XA EL T1 T2 T3 P23 B CN CP P34 GND adapt"]
     assert lines[-2:] == [".ends leg", ".end"]
 
 

@@ -143,10 +143,8 @@ C {iopin.sym} -400 280 0 0 {name=p8 lab=CP sim_pinnumber=8}
 C {lab_pin.sym} -400 280 0 1 {name=l48 sig_type=std_logic lab=CP}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=P34 sim_pinnumber=9}
 C {lab_pin.sym} -400 320 0 1 {name=l49 sig_type=std_logic lab=P34}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=N34 sim_pinnumber=10}
-C {lab_pin.sym} -400 360 0 1 {name=l66 sig_type=std_logic lab=N34}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=GND sim_pinnumber=11}
-C {lab_pin.sym} -400 400 0 1 {name=l67 sig_type=std_logic lab=GND}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=GND sim_pinnumber=10}
+C {lab_pin.sym} -400 360 0 1 {name=l67 sig_type=std_logic lab=GND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MG1
 l=0.5u
 w=10u
@@ -181,8 +179,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 470 0 0 {name=l58 sig_type=std_logic lab=H12}
 C {lab_pin.sym} 580 500 0 0 {name=l59 sig_type=std_logic lab=B}
-C {lab_pin.sym} 620 530 0 0 {name=l60 sig_type=std_logic lab=N34}
-C {lab_pin.sym} 620 500 0 0 {name=l61 sig_type=std_logic lab=N34}
+C {lab_pin.sym} 620 530 0 0 {name=l60 sig_type=std_logic lab=R34}
+C {lab_pin.sym} 620 500 0 0 {name=l61 sig_type=std_logic lab=R34}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MH2
 l=0.5u
 w=10u

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 220 {}
-T {@symname} -55 225 0 0 0.25 0.25 {}
+B 4 -60 -10 60 200 {}
+T {@symname} -55 205 0 0 0.25 0.25 {}
 T {@name} -55 -25 0 0 0.25 0.25 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=EL dir=inout}
@@ -38,8 +38,5 @@ L 4 -80 160 -60 160 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=P34 dir=in}
 T {P34} -55 154 0 0 0.2 0.2 {}
 L 4 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=N34 dir=in}
-T {N34} -55 174 0 0 0.2 0.2 {}
-L 4 -80 200 -60 200 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=GND dir=inout}
-T {GND} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=GND dir=inout}
+T {GND} -55 174 0 0 0.2 0.2 {}

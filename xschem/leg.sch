@@ -37,8 +37,7 @@ C {lab_pin.sym} 2220 100 0 0 {name=l26 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2220 120 0 0 {name=l27 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 2220 140 0 0 {name=l28 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 2220 160 0 0 {name=l29 sig_type=std_logic lab=P34}
-C {lab_pin.sym} 2220 180 0 0 {name=l39 sig_type=std_logic lab=N34}
-C {lab_pin.sym} 2220 200 0 0 {name=l40 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2220 180 0 0 {name=l40 sig_type=std_logic lab=GND}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VCC sim_pinnumber=1}
 C {lab_pin.sym} -400 0 0 1 {name=l30 sig_type=std_logic lab=VCC}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=T1 sim_pinnumber=2}

@@ -37,30 +37,33 @@ rf    em   eb   56.2k
 .option method = gear klu
 .include $ROOT/benches/leg/save.inc
 
+* Each ramp takes at least 100 time steps. Ten times finer steps moved no
+* figure by more than 0.03 mV at any corner and took 3.5 times as long.
+
 .control
 set num_threads = 1
 alterparam t_ramp = 10u
 reset
-tran 10n 20u 0 10n
+tran 100n 20u
 write legramp_A_early10_0.raw
 destroy all
 
 alterparam vl_late = 1
 reset
-tran 10n 20u 0 10n
+tran 100n 20u
 write legramp_A_late10_0.raw
 destroy all
 
 alterparam t_ramp = 100u
 alterparam vl_late = 0
 reset
-tran 100n 110u 0 100n
+tran 1u 110u
 write legramp_A_early100_0.raw
 destroy all
 
 alterparam vl_late = 1
 reset
-tran 100n 110u 0 100n
+tran 1u 110u
 write legramp_A_late100_0.raw
 destroy all
 rusage totalcputime

@@ -56,7 +56,10 @@ rfb   fb   eb   {r_force}
 * of EA fell back to stepping at points and landed on false states of the
 * off stacks' inner nodes, which only leakage sets.
 
-.option method = gear klu
+* ngspice's own sparse solver took a third of the time of KLU. One extraction
+* stopped at sf with a time step too small at T3 while VCC rose, and trtol 1
+* of the leg benches carries it.
+.option method = gear trtol = 1
 
 .control
 set num_threads = 1
@@ -64,9 +67,9 @@ set num_threads = 1
 * ============================================================================
 * EA ramped up and down
 * ============================================================================
-* t_move + 2 t_ramp + t_top, at 2.4 V/ms each way
+* t_move + 2 t_ramp + t_top, at 2.4 V/ms each way, in steps of 48 mV at most
 
-tran 5u 10.55m
+tran 20u 10.55m
 write legidle_ramp.raw
 destroy all
 
@@ -76,7 +79,7 @@ destroy all
 
 alterparam r_force = 1e18
 reset
-tran 1u 550u
+tran 5u 550u
 write legidle_rest.raw
 destroy all
 

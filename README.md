@@ -92,7 +92,7 @@ The documents in `doc/` are listed below.
 |----------------------|-------------------------------------------------------------|
 | `cells.rst`          | construction, ports, areas and current density of the cells |
 | `blocks.rst`         | composition of blocks, strap widths, the layouts of adapt, leg, ladder and tapgen |
-| `benches.rst`        | stack on-resistance, headroom, CPU time, the leg benches, the idle legs on tapgen and the tapgen bench on extracted netlists |
+| `benches.rst`        | stack on-resistance, headroom, CPU time, the leg benches, the idle and conducting legs on tapgen and the tapgen bench on extracted netlists |
 | `design_review.rst`  | every review finding with its fix, coverage and state       |
 | `wells.rst`          | the isolated-well check and the well junction netlists      |
 | `kitlvs.rst`         | the kit's KLayout LVS, its pass line and the pins it compares |
