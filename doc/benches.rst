@@ -719,14 +719,15 @@ above T2.
 the source stack's turn-off, so the drive edges are left out. It prints the
 largest terminal-pair voltage of any leg or ``tapgen`` device, the largest
 current of any tap of either leg, and the largest distance of the mean
-electrode current from code x 0.5 mA, with a line for each phase. The tap
-current and the current limits are the project's figures: a conducting
-stack's gates take no steady current, and a tenth of the 5 % of row 1 is left
-to the bridge. As a hand check of the current figure, the 100 MΩ at SNK draws
-21.6 nA at the 2.163 V that SNK holds in the cathodic phase of code 1 at tt,
-so the electrode carries 0.0043 % more than the code. The bench prints
-0.0037 % to 0.0041 % for that phase by corner, its worst at every corner, and
-the nanoamperes of the taps make up the rest.
+electrode current from code x 0.5 mA. For each phase it adds a line with the
+worst device, tap lead, T3 and current, and one with the largest current of
+each tap lead. The limits of the tap current and of the electrode current are
+the project's figures. A conducting stack's gates take no steady current, and
+the bridge is left a tenth of the 5 % of row 1. As a hand check of the current
+figure, the 100 MΩ at SNK draws 21.6 nA at the 2.163 V that SNK holds in the
+cathodic phase of code 1 at tt, so the electrode carries 0.0043 % more than
+the code. The bench prints 0.0037 % to 0.0041 % for that phase by corner, its
+worst at every corner, and the nanoamperes of the taps make up the rest.
 
 The figures of the mended ``adapt`` and of the ``adapt`` of the previous
 revision, whose MH1 read N34, are given below. The mended leg's figures come

@@ -154,6 +154,12 @@ def test_line_per_phase(tmp_path, monkeypatch, capsys):
             "current 1.49850 mA (-0.100 %)") in lines
 
 
+def test_taps_line_gives_every_source(tmp_path, monkeypatch, capsys):
+    lines, _ = passes(monkeypatch, capsys, run_folder(tmp_path, {(2, "i(vt2b)"): [(46.0, -35e-9)]}))
+    assert "cat2 taps: vt1a 1 nA, vt2a 1 nA, vt3a 1 nA, vt1b 1 nA, vt2b 35 nA, vt3b 1 nA" in lines
+    assert "ano2 taps: vt1a 1 nA, vt2a 1 nA, vt3a 1 nA, vt1b 1 nA, vt2b 1 nA, vt3b 1 nA" in lines
+
+
 def test_every_run_is_expected():
     assert post.RAWS == RAWS
 

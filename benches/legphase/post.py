@@ -92,6 +92,7 @@ def phase_figures(circuit, plot, code, phase):
         "name": f"{kind}{code}",
         "stress": worst,
         "tap": tap,
+        "taps": currents,
         "t3_low": float(tapgen.column(piece, "t3").min()),
         "current": current,
         "error": (current - code * UNIT_A) / (code * UNIT_A),
@@ -143,6 +144,8 @@ def main(argv=None):
                          f"{item['stress'].pair}), tap {item['tap'][0] * 1e6:.4g} uA ({item['tap'][1]}), "
                          f"T3 low {item['t3_low']:.4f} V, current {item['current'] * 1e3:.5f} mA "
                          f"({item['error'] * 100:+.3f} %)")
+            lines.append(f"{item['name']} taps: " + ", ".join(f"{source} {value * 1e9:.4g} nA"
+                                                            for value, source in item["taps"]))
         lines.append(f"ngspice_s = {leg.run_seconds(folder / 'run.log'):.6g}")
         print("\n".join(lines))
     except ERRORS as error:
