@@ -13,7 +13,14 @@ legidle idle legs on the extracted tapgen, electrode ramped and at rest
 * Supplies and taps
 * ============================================================================
 
-vcc   vcc   0  pwl(0 0 {t_vcc} {vcc})
+* VCC rises in ten straight pieces, so the solver steps 1 us at most while it
+* rises. Allowed 20 us there, runs on some extractions stopped with a time step
+* too small at T3 between 2.5 us and 8.3 us.
+vcc   vcc   0  pwl(0 0 {t_vcc / 10} {vcc / 10} {2 * t_vcc / 10} {2 * vcc / 10}
++                {3 * t_vcc / 10} {3 * vcc / 10} {4 * t_vcc / 10} {4 * vcc / 10}
++                {5 * t_vcc / 10} {5 * vcc / 10} {6 * t_vcc / 10} {6 * vcc / 10}
++                {7 * t_vcc / 10} {7 * vcc / 10} {8 * t_vcc / 10} {8 * vcc / 10}
++                {9 * t_vcc / 10} {9 * vcc / 10} {t_vcc} {vcc})
 vvdh  vddh  0  {vddh}
 xtg   vcc vddh t1 t2 t3 vl 0 tapgen
 

@@ -51,9 +51,9 @@ vden  den   0  pwl(0 0 {t_first} 0 {t_first + t_edge} 1 {t_first + w_phase} 1 {t
 * Switch drives and sink
 * ============================================================================
 * The drives stand in for lsh (P1 off at VCC, on at T3) and ctl (N1 off at
-* 0 V, on at VL): each gate is switched between its two levels through 500 Ohm,
-* whose conductance moves in t_edge, so the gate charge comes from tapgen. The
-* sink stands in for dac3.
+* 0 V, on at VL). Each gate is switched between its two levels through
+* 500 Ohm, whose conductance moves in t_edge, so the gate charge comes from
+* tapgen. The sink stands in for dac3.
 
 bgpa1 gpa   t3   i = (v(gpa) - v(t3)) * v(sa) / 500
 bgpa0 gpa   vcc  i = (v(gpa) - v(vcc)) * (1 - v(sa)) / 500
