@@ -80,6 +80,14 @@ def current(plot, source):
     raise PostError(f"plot {plot.name} has no current of {source}")
 
 
+def finite_current(plot, source):
+    """Current of a source, which must be finite at every point."""
+    values = current(plot, source)
+    if not np.all(np.isfinite(values)):
+        raise PostError(f"{plot.name}: current of {source} holds a value that is not finite")
+    return values
+
+
 # ============================================================================
 # Figures
 # ============================================================================

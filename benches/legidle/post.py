@@ -39,13 +39,6 @@ def tap_error(plot, tap):
     return np.abs(tapgen.column(plot, tap) - (TAPS.index(tap) + 1) * tapgen.column(plot, "vcc") / 4)
 
 
-def tap_current(plot, source):
-    values = leg.current(plot, source)
-    if not np.all(np.isfinite(values)):
-        raise leg.PostError(f"{plot.name}: current of {source} holds a value that is not finite")
-    return np.abs(values)
-
-
 def steady_points(plot, start):
     """Points of a plot from time start on."""
     points = np.nonzero(np.asarray(plot.values[:, 0]) >= start)[0]
@@ -100,7 +93,8 @@ def main(argv=None):
         # The taps are judged once VCC has settled, from t_move on.
         worst, name, _ = tapgen.worst_of(circuit, plots)
         error = largest(plots, TAPS, tap_error, params["t_move"])
-        current = largest(plots, SOURCES, tap_current, params["t_move"])
+        current = largest(plots, SOURCES, lambda plot, name: np.abs(leg.finite_current(plot, name)),
+                          params["t_move"])
         plot = plots[RAWS.index(name)]
         lines = [
             f"stress_v = {worst.value:.6g}",

@@ -65,19 +65,10 @@ def cut(plot, start, stop):
 # Figures of one window
 # ============================================================================
 
-def tap_current(plot, source):
-    values = leg.current(plot, source)
-    if not np.all(np.isfinite(values)):
-        raise leg.PostError(f"{plot.name}: current of {source} holds a value that is not finite")
-    return np.abs(values)
-
-
 def mean_current(plot):
     """Mean current through Rs, EA to EB, over the points of a window."""
     times = np.asarray(plot.values[:, 0])
-    values = leg.current(plot, "vrs")
-    if not np.all(np.isfinite(values)):
-        raise leg.PostError(f"{plot.name}: current of vrs holds a value that is not finite")
+    values = leg.finite_current(plot, "vrs")
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (times[-1] - times[0]))
 
 
@@ -85,7 +76,7 @@ def phase_figures(circuit, plot, code, phase):
     kind, sign, start, stop = phase
     piece = cut(plot, start, stop)
     worst, _ = stress.measure(circuit, [piece], plot.name)
-    currents = [(float(tap_current(piece, source).max()), source) for source in SOURCES]
+    currents = [(float(np.abs(leg.finite_current(piece, source)).max()), source) for source in SOURCES]
     tap = max(currents, key=lambda item: (item[0], -SOURCES.index(item[1])))
     current = sign * mean_current(piece)
     return {
