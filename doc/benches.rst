@@ -655,23 +655,22 @@ the two extracted legs on ``tapgen`` converged only through ngspice's
 transient op and kept microamperes that a DC solution does not carry, and DC
 sweeps fell back to stepping at some points and landed on false states of the
 off stacks' inner nodes. The ramp run takes steps of at most 20 µs (48 mV of
-EA) and the rest run of at most 5 µs, with ngspice's own sparse solver and
-trtol 1. VCC rises in ten straight pieces, so the steps stay at 1 µs or less
-while it rises. Without the pieces, two of five runs of one sign-off run
-stopped with a time step too small at T3 during the rise. With steps of at
-most 5 µs in the ramp run and no pieces, one of twenty runs on four
-extractions stopped, where the pieces passed all twenty. Against steps of 5 µs
+EA) and the rest run of at most 5 µs, with ngspice's own sparse solver, trtol
+1 and reltol 1e-4. VCC rises in ten straight pieces, so the steps stay at 1 µs
+or less while it rises. While VCC passes 2.4 V to 3.4 V, the nodes of
+``tapgen`` carry subthreshold currents only, and at the default reltol of 1e-3
+the solver can stop there with a time step too small. Against steps of 5 µs
 and 1 µs with the KLU solver at ngspice's default tolerances, on one
-extraction at tt, ss_cold, ff_hot and fs, the stress rose by 0.3 mV to 1.3 mV,
-the tap figures moved by 0.5 % or less, and the runs took about a sixth of the
-time. At sf the earlier settings stopped the ramp run at 2.45 µs with a time
-step too small at T3. ``benches/legidle/post.py`` measures every device
-terminal of both runs. It judges the taps from 50 µs on, once VCC has settled,
-and prints the largest distance of leg A's B from min(T3, max(EA, T1)) in the
-ramp run.
+extraction at tt, ss_cold, ff_hot and fs, the sparse solver with trtol 1
+gave a stress 0.3 mV to 1.3 mV higher and tap figures within 0.5 %. On the
+extraction of another sign-off run at tt and ss_cold, reltol 1e-4 moved the
+stress and the tap error by 0.1 mV or less and the tap current by 0.3 % or
+less. ``benches/legidle/post.py`` measures every device terminal of both
+runs. It judges the taps from 50 µs on, once VCC has settled, and prints the
+largest distance of leg A's B from min(T3, max(EA, T1)) in the ramp run.
 
 The figures of the extracted cells at every corner are given below. They come
-from ``signoff sim signoff/stimdrv.toml legidle`` on 2026-12-21, on the cells
+from ``signoff sim signoff/stimdrv.toml legidle`` on 2026-12-22, on the cells
 and the deck of the commit that last changed this section.
 
 =====================  =========  =========  =========  =========  =========  =========
@@ -679,9 +678,9 @@ figure                 limit      tt         ss_cold    ff_hot     sf         fs
 =====================  =========  =========  =========  =========  =========  =========
 stress                 3.3 V      3.610 V    3.526 V    3.099 V    3.603 V    3.603 V
 tap error              0.1 V      6.11 mV    5.86 mV    6.43 mV    5.99 mV    6.27 mV
-tap current            1 µA       5.97 nA    5.79 nA    6.26 nA    6.07 nA    5.88 nA
-B from its target      none       0.453 V    0.628 V    0.235 V    0.673 V    0.361 V
-``ngspice_s``          none       18.2 s     18.3 s     14.2 s     19.1 s     20.2 s
+tap current            1 µA       5.96 nA    5.80 nA    6.26 nA    6.05 nA    5.88 nA
+B from its target      none       0.453 V    0.628 V    0.237 V    0.674 V    0.361 V
+``ngspice_s``          none       22.8 s     28.3 s     24.8 s     26.0 s     25.8 s
 =====================  =========  =========  =========  =========  =========  =========
 
 The taps stand above k x VCC / 4 by the offset of ``tapgen`` itself (Section

@@ -14,8 +14,7 @@ legidle idle legs on the extracted tapgen, electrode ramped and at rest
 * ============================================================================
 
 * VCC rises in ten straight pieces, so the solver steps 1 us at most while it
-* rises. Allowed 20 us there, runs on some extractions stopped with a time step
-* too small at T3 between 2.5 us and 8.3 us.
+* rises.
 vcc   vcc   0  pwl(0 0 {t_vcc / 10} {vcc / 10} {2 * t_vcc / 10} {2 * vcc / 10}
 +                {3 * t_vcc / 10} {3 * vcc / 10} {4 * t_vcc / 10} {4 * vcc / 10}
 +                {5 * t_vcc / 10} {5 * vcc / 10} {6 * t_vcc / 10} {6 * vcc / 10}
@@ -63,10 +62,10 @@ rfb   fb   eb   {r_force}
 * of EA fell back to stepping at points and landed on false states of the
 * off stacks' inner nodes, which only leakage sets.
 
-* ngspice's own sparse solver took a third of the time of KLU. One extraction
-* stopped at sf with a time step too small at T3 while VCC rose, and trtol 1
-* of the leg benches carries it.
-.option method = gear trtol = 1
+* ngspice's own sparse solver, which took a third of the time of KLU, and
+* reltol 1e-4. At the default reltol some VCC rises stop with a time step too
+* small near VCC = 3 V, where the nodes of tapgen carry subthreshold currents.
+.option method = gear trtol = 1 reltol = 1e-4
 
 .control
 set num_threads = 1
