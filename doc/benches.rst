@@ -760,6 +760,15 @@ that sinks in the anodic phase (3.42 V to 3.53 V), and by less in the other
 (3.29 V to 3.39 V, R1 or R3). That leg's electrode rose to 12 V as the source
 of the cathodic phase, and R12 keeps what it gained then (finding L3).
 
+The sign-off's fault ``mh1_on_n34`` puts MH1's source back on N34 in the
+layout and the schematic alike, and runs only with ``signoff run --release``.
+In a run of ``signoff run signoff/stimdrv.toml --only faults`` of 2026-12-22,
+with the fault listed without ``release = true``, the faulted copy's tap
+current row read 42.4 µA to 64.8 µA over the five corners, the largest at
+ff_hot, and failed at each. That run was stopped after 40 minutes on a shared
+machine, during the spec run of the clean copy, so signoff gave no verdict on
+the fault.
+
 The options of the deck were chosen on these runs. With the KLU solver of the
 leg benches and ``tapgen`` in the deck, the solver took about 20 iterations
 a point on some extractions of the same cells, with or without the 100 TΩ

@@ -532,7 +532,7 @@ on 2026-12-20).
        64 µA), T3 fell to 8.3 V and the current was up to 4.3 % low.
      - blocks rows 1 and 3
      - MH1 reads R34 of the replica.
-     - ``legphase``
+     - ``legphase``, fault ``mh1_on_n34``
 
 5 Tap Generator
 ===============

@@ -25,5 +25,6 @@ def test_fault_applies_and_says_so(patch, tmp_path):
     copy = tmp_path / "tree"
     shutil.copytree(ROOT / "genstack", copy / "genstack")
     shutil.copytree(ROOT / "blocks", copy / "blocks")
+    shutil.copytree(ROOT / "xschem", copy / "xschem")
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
